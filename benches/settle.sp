@@ -14,7 +14,7 @@
 .include ../spice/integ1.spice
 .include ../spice/integ2.spice
 .param vdd=1.2 vrefp=1.0 vrefn=0.2 vcm=0.6
-.param period=390.625n long={5*period}
+.param period=390.625n long={5*period} coefficient=0.25
 .option method=gear reltol=1e-4 abstol=1e-11
 
 * supply and bench reference, 10 ohm with decoupling at the pins
@@ -33,13 +33,15 @@ rbiassrc 0 ibias 10meg
 * The generator holds the clock low (phase 2) for each long phase by gating a free-running pulse.
 * step 1 samples x = -1 and integrates it against VREFP on the P side, long phase 2
 * step 2 is its mirror. RST clears both integrators before each step.
+* RST is released late in phase 1, because the phase edges kick the summing nodes and
+* the narrow reset switches need most of the phase to clear that kick.
 * times: t1 = step-1 phase 1, t2 = its phase 2, t3 = reset, t4 = step-2 phase 1, t5 = its phase 2
 .param t1={8*period} t2={t1+period/2} t3={t2+long} t4={t3+5*period/2} t5={t4+period/2} tend={t5+long}
 vfree free 0 pulse(0 {vdd} 0 2n 2n {period/2-2n} {period})
 vgate gate 0 pwl(0 1 {t2} 1 {t2+1n} 0 {t3} 0 {t3+1n} 1 {t5} 1 {t5+1n} 0)
 bclk clksrc 0 v=v(free)*v(gate)
 rclk clksrc clk 50
-vrstsrc rstsrc 0 pwl(0 {vdd} {t1+20n} {vdd} {t1+21n} 0 {t3} 0 {t3+1n} {vdd} {t4+20n} {vdd} {t4+21n} 0)
+vrstsrc rstsrc 0 pwl(0 {vdd} {t1+150n} {vdd} {t1+151n} 0 {t3} 0 {t3+1n} {vdd} {t4+150n} {vdd} {t4+151n} 0)
 rrst rstsrc rst 100
 vinpsrc inpsrc 0 pwl(0 {vrefn} {t3} {vrefn} {t3+1n} {vrefp})
 rinp inpsrc vinp 100
@@ -68,9 +70,10 @@ cq1b q1b 0 20f
 .csparam t3={t3}
 .csparam t5={t5}
 .csparam tend={tend}
+.csparam coefficient={coefficient}
 
 .control
-save v(u1p) v(u1n) v(p2) v(xinteg1.sump) v(xinteg1.sumn)
+save v(u1p) v(u1n) v(p2) v(vrefp) v(vrefn) v(xinteg1.sump) v(xinteg1.sumn) v(xinteg1.topp) v(xinteg1.topn)
 tran 0.2n $&tend 0 2n
 
 * find each step's start and final value
@@ -84,6 +87,9 @@ meas tran start1 when v(p2)=0.6 rise=1 from=$&t2
 meas tran final1 avg u1 from=$&w1a to=$&w1b
 meas tran start2 when v(p2)=0.6 rise=1 from=$&t5
 meas tran final2 avg u1 from=$&w2a to=$&w2b
+let vref = v(vrefp) - v(vrefn)
+meas tran vref1 avg vref from=$&w1a to=$&w1b
+meas tran vref2 avg vref from=$&w2a to=$&w2b
 
 * settling: last exit from the 0.1 % band
 let band1 = abs(u1 - final1) - 1e-3*abs(final1)
@@ -97,10 +103,19 @@ let s2b = start2 + 150n
 meas tran slew1 when vid=0.1 cross=last from=$&start1 to=$&s1b
 meas tran slew2 when vid=0.1 cross=last from=$&start2 to=$&s2b
 
-* lowest summing node over both steps
+* lowest summing node or top plate over both steps
 meas tran sum_min_p min v(xinteg1.sump) from=$&start1 to=$&w2b
 meas tran sum_min_n min v(xinteg1.sumn) from=$&start1 to=$&w2b
-let sum_min_v = 0.5*(sum_min_p + sum_min_n - abs(sum_min_p - sum_min_n))
+meas tran top_min_p min v(xinteg1.topp) from=$&start1 to=$&w2b
+meas tran top_min_n min v(xinteg1.topn) from=$&start1 to=$&w2b
+let sum_min = 0.5*(sum_min_p + sum_min_n - abs(sum_min_p - sum_min_n))
+let top_min = 0.5*(top_min_p + top_min_n - abs(top_min_p - top_min_n))
+let sum_min_v = 0.5*(sum_min + top_min - abs(sum_min - top_min))
+
+* stage-1 coefficient against the reference at the pins, each step from x = -1 to +1
+let error1 = abs(final1/(-2*coefficient*vref1) - 1)
+let error2 = abs(final2/(2*coefficient*vref2) - 1)
+let coef_error_pct = 50*(error1 + error2 + abs(error1 - error2))
 
 * take the worse of the step and its mirror
 let d1 = out1 - start1
@@ -114,5 +129,6 @@ echo "slew_end_ns = $&slew_end_ns"
 echo "sum_min_v = $&sum_min_v"
 echo "final_neg_v = $&final1"
 echo "final_pos_v = $&final2"
+echo "coef_error_pct = $&coef_error_pct"
 .endc
 .end

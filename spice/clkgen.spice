@@ -120,6 +120,10 @@ xm75 p2b drive2b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.6
 xm76 p2b drive2b vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u
 
 * wire loads
+* The pin's route is drawn as an estimate too. Without it the CLK node held only two
+* gates and the 1 fF shunt, about 0.2 ps against the bench's 50 ohm, and the kit's
+* models failed to converge at some CLK rising edges at 70 C.
+xw_clk clk vss cparasitic c=20f
 xw_clkb clkb vss cparasitic c=1f
 xw_clkt clkt vss cparasitic c=3f
 xw_start1 start1 vss cparasitic c=3f

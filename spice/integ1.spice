@@ -5,7 +5,7 @@
 * amplifier, ladder and trim
 xota sumn sump outp outn vcmo vbp vcp vcn vbn p1 p1b p2 p2b vdd vss ota1
 xladder vrefp vrefn vcmo vcmi vt5 vt7 vss ladder
-xtrim topp topn vcmo vt5 vt7 trim0 trim1 trim2 trim3 trim4 trim5 p2 vdd vss trim
+xtrim topp topn vcmo vt5 vt7 trim0 trim1 trim2 trim3 trim4 trim5 p2r vdd vss trim
 
 * sampling capacitor Cs1, p side: four 0.5 pF units (w=l=18.2u), top plate on the summing side
 xcsp1 topp botp cap_cmim w=18.2u l=18.2u
@@ -53,7 +53,8 @@ xcin14 sumn outn cap_cmim w=18.2u l=18.2u
 xcin15 sumn outn cap_cmim w=18.2u l=18.2u
 xcin16 sumn outn cap_cmim w=18.2u l=18.2u
 
-* input switches: transmission gates for 0.2 to 1.0 V, about 600 ohm at ss
+* input switches: transmission gates for 0.2 to 1.0 V
+* Worst near 0.6 V at the slow corner, about 4.7 kOhm, still 17 time constants of Cs1 in phase 1.
 xminp botp p1 vinp vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmipp botp p1b vinp vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xminn botn p1 vinn vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -72,30 +73,63 @@ xmcn topn p1e vcmi vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8
 xmsp topp p2e sump vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmsn topn p2e sumn vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
-* DAC gating: dpp = nand(p2, y1), dnp = nor(p2b, y1), dpn and dnn the same with y1b
-* Each gate turns its reference switch on through one 2.5 uA bias unit, so the switch
-* gate ramps over about 20 ns at every corner. The bottom plate then moves at about the
-* rate that ota1 slews, and the summing nodes stay above VSS on the largest step.
-* Turn-off stays fast.
-xmap1 dpp p2 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* integrating phase, held off in reset
+* Reset holds the summing nodes through narrow switches, so no charge may be moved
+* onto them while it is asserted, and the integrator leaves reset empty.
+xmr1 mr2 p2b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmr2 p2r rst mr2 vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmr3 p2r p2b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmr4 p2r rst vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmr5 p2rb p2r vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmr6 p2rb p2r vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* reference delay: one 3 uA bias unit charges 50 fF, about 12 ns at every corner
+* The bottom plates are first shorted together for this time, so each summing node
+* takes two half steps of the largest input and stays above VSS.
+xmt1 mts vbp vdd vdd sg13_lv_pmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xmt2 dly p2rb mts vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmt3 dly p2rb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcdly dly vss cap_cmim w=5.76u l=5.76u
+* 0.3u/1u inverters limit the crowbar on the slow ramp
+xmt4 p2db dly vdd vdd sg13_lv_pmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmt5 p2db dly vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmt6 p2d p2db vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmt7 p2d p2db vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* plate share: shb = nand(p2r, p2db), sh its complement
+xms1 shb p2r vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xms2 shb p2db vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xms3 shb p2r mss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xms4 mss p2db vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xms5 sh shb vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xms6 sh shb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* share gate pair: twice the input switches, because it works at the input common mode
+xmjn botp sh botn vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmjp botp shb botn vdd sg13_lv_pmos w=16u l=0.13u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+
+* DAC gating: dpp = nand(p2d, y1), dnp = nor(p2db, y1), dpn and dnn the same with y1b
+* Each gate turns its reference switch on through one 3 uA bias unit, so the switch
+* gate ramps over about 20 ns and the bottom plate moves at about the rate that ota1
+* slews. Turn-off stays fast.
+xmap1 dpp p2d vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmap2 dpp y1 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xman1 dpp p2 map vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xman1 dpp p2d map vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xman2 map y1 mas vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xman3 mas vbn vss vss sg13_lv_nmos w=2.4u l=3u ad=0.816p as=0.816p pd=5.48u ps=5.48u
 xmbp3 mbs vbp vdd vdd sg13_lv_pmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xmbp1 mbp p2b mbs vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmbp1 mbp p2db mbs vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmbp2 dnp y1 mbp vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmbn1 dnp p2b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmbn1 dnp p2db vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmbn2 dnp y1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmcp1 dpn p2 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmcp1 dpn p2d vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmcp2 dpn y1b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmcn1 dpn p2 mcn vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmcn1 dpn p2d mcn vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmcn2 mcn y1b mcs vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmcn3 mcs vbn vss vss sg13_lv_nmos w=2.4u l=3u ad=0.816p as=0.816p pd=5.48u ps=5.48u
 xmdp3 mds vbp vdd vdd sg13_lv_pmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xmdp1 mdp p2b mds vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmdp1 mdp p2db mds vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmdp2 dnn y1b mdp vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmdn1 dnn p2b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmdn1 dnn p2db vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmdn2 dnn y1b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * reset: summing nodes to vcmi and outputs shorted
@@ -109,28 +143,4 @@ xmro2 outp rstb outn vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u p
 xmri1 rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmri2 rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* wire loads
-xwsp sump vss cparasitic c=30f
-xwsn sumn vss cparasitic c=30f
-xwtp topp vss cparasitic c=30f
-xwtn topn vss cparasitic c=30f
-xwbp botp vss cparasitic c=30f
-xwbn botn vss cparasitic c=30f
-xwop outp vss cparasitic c=40f
-xwon outn vss cparasitic c=40f
-xwd1 dpp vss cparasitic c=5f
-xwd2 dnp vss cparasitic c=5f
-xwd3 dpn vss cparasitic c=5f
-xwd4 dnn vss cparasitic c=5f
-xwd5 map vss cparasitic c=0.5f
-xwd6 mbp vss cparasitic c=0.5f
-xwd7 mcn vss cparasitic c=0.5f
-xwd8 mdp vss cparasitic c=0.5f
-xwd9 mas vss cparasitic c=0.5f
-xwd10 mbs vss cparasitic c=0.5f
-xwd11 mcs vss cparasitic c=0.5f
-xwd12 mds vss cparasitic c=0.5f
-xwr rstb vss cparasitic c=3f
-xwl1 vt5 vss cparasitic c=10f
-xwl2 vt7 vss cparasitic c=10f
 .ends integ1

@@ -5,7 +5,9 @@
 * amplifier
 xota sumn sump outp outn vcmo vbp vcp vcn vbn p1 p1b p2 p2b vdd vss ota2
 
-* capacitors, p side, in 100 fF units (w=l=8.12u): Cs2 four, Ca2 one, Cd2 one, Ci2 four
+* capacitors, p side, in 100 fF units (w=l=8.12u): Cs2 four, Ca2 one, Cd2 one, Ci2 five
+* Five units of Ci2 give c = 0.8 and ca = d = 0.2, which keeps k = c*a/d at one and
+* holds U2 within +-0.32 V, where ota2 keeps its gain at every corner.
 xcsp1 topp botp cap_cmim w=8.12u l=8.12u
 xcsp2 topp botp cap_cmim w=8.12u l=8.12u
 xcsp3 topp botp cap_cmim w=8.12u l=8.12u
@@ -16,8 +18,9 @@ xcip1 sump outp cap_cmim w=8.12u l=8.12u
 xcip2 sump outp cap_cmim w=8.12u l=8.12u
 xcip3 sump outp cap_cmim w=8.12u l=8.12u
 xcip4 sump outp cap_cmim w=8.12u l=8.12u
+xcip5 sump outp cap_cmim w=8.12u l=8.12u
 
-* capacitors, n side, in 100 fF units (w=l=8.12u): Cs2 four, Ca2 one, Cd2 one, Ci2 four
+* capacitors, n side, in 100 fF units (w=l=8.12u): Cs2 four, Ca2 one, Cd2 one, Ci2 five
 xcsn1 topn botn cap_cmim w=8.12u l=8.12u
 xcsn2 topn botn cap_cmim w=8.12u l=8.12u
 xcsn3 topn botn cap_cmim w=8.12u l=8.12u
@@ -28,6 +31,7 @@ xcin1 sumn outn cap_cmim w=8.12u l=8.12u
 xcin2 sumn outn cap_cmim w=8.12u l=8.12u
 xcin3 sumn outn cap_cmim w=8.12u l=8.12u
 xcin4 sumn outn cap_cmim w=8.12u l=8.12u
+xcin5 sumn outn cap_cmim w=8.12u l=8.12u
 
 * Cs2 plates: U1 in phase 1, vcmo in phase 2
 xmup botp p1 u1p vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u

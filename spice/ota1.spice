@@ -2,7 +2,7 @@
 .subckt ota1 inp inn outp outn vcmo vbp vcp vcn vbn p1 p1b p2 p2b vdd vss
 
 * tail and input pair
-* tail: 28 source units, 70 uA
+* tail: 28 source units, 84 uA
 xm_tail tail vbp vdd vdd sg13_lv_pmos w=168u l=2u ng=28 ad=31.92p as=33.72p pd=178.6u ps=191.2u
 * input: 48/1 in 8 fingers, large for flicker, drains shared to keep the folding node light
 xm_inp foldn inp tail tail sg13_lv_pmos w=48u l=1u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u
@@ -10,7 +10,7 @@ xm_inp foldn inp tail tail sg13_lv_pmos w=48u l=1u ng=8 ad=9.12p as=10.92p pd=51
 xm_inn foldp inn tail tail sg13_lv_pmos w=48u l=1u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u
 
 * output branch, p side
-* top source: 14 units, 35 uA, half the tail, 168 um^2 for offset
+* top source: 14 units, 42 uA, half the tail, 168 um^2 for offset
 xm_srcp topp vbp vdd vdd sg13_lv_pmos w=84u l=2u ng=14 ad=15.96p as=17.76p pd=89.32u ps=101.9u
 * PMOS cascode: 14 units
 xm_pcasp outp vcp topp vdd sg13_lv_pmos w=40.6u l=1u ng=14 ad=7.714p as=8.584p pd=45.92u ps=52.32u
@@ -22,7 +22,7 @@ xm_sinkp foldp vbn vss vss sg13_lv_nmos w=33.6u l=3u ng=14 ad=6.384p as=7.104p p
 xm_cmsinkp foldp cmfb vss vss sg13_lv_nmos w=33.6u l=3u ng=14 ad=6.384p as=7.104p pd=38.92u ps=44.32u
 
 * output branch, n side
-* top source: 14 units, 35 uA, half the tail
+* top source: 14 units, 42 uA, half the tail
 xm_srcn topn vbp vdd vdd sg13_lv_pmos w=84u l=2u ng=14 ad=15.96p as=17.76p pd=89.32u ps=101.9u
 * PMOS cascode: 14 units
 xm_pcasn outn vcp topn vdd sg13_lv_pmos w=40.6u l=1u ng=14 ad=7.714p as=8.584p pd=45.92u ps=52.32u
@@ -35,22 +35,25 @@ xm_cmsinkn foldn cmfb vss vss sg13_lv_nmos w=33.6u l=3u ng=14 ad=6.384p as=7.104
 
 * cascode boost, p side
 * boost input: weak inversion, its gate-source voltage sets the folding node
-xm_bampp boostp_mid foldp vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 4u puts the folding node at 0.35 V at the slow corner, so the NMOS cascode stays
+* saturated at 0.45 V out, and keeps it at 0.2 V at the fast corner, where the sinks
+* leave saturation and the offset moves by millivolts a little below that
+xm_bampp boostp_mid foldp vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * NMOS cascode unit for the boost gain
 xm_bcasp boostp vcn boostp_mid vss sg13_lv_nmos w=0.7u l=0.5u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
 * PMOS cascode unit
 xm_bpcasp boostp vcp boostp_top vdd sg13_lv_pmos w=2.9u l=1u ng=1 ad=0.986p as=0.986p pd=6.48u ps=6.48u
-* source unit, 2.5 uA
+* source unit, 3 uA
 xm_bsrcp boostp_top vbp vdd vdd sg13_lv_pmos w=6u l=2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
 * cascode boost, n side
-* boost input: weak inversion, its gate-source voltage sets the folding node
-xm_bampn boostn_mid foldn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* boost input, mirror of m_bampp
+xm_bampn boostn_mid foldn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * NMOS cascode unit for the boost gain
 xm_bcasn boostn vcn boostn_mid vss sg13_lv_nmos w=0.7u l=0.5u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
 * PMOS cascode unit
 xm_bpcasn boostn vcp boostn_top vdd sg13_lv_pmos w=2.9u l=1u ng=1 ad=0.986p as=0.986p pd=6.48u ps=6.48u
-* source unit, 2.5 uA
+* source unit, 3 uA
 xm_bsrcn boostn_top vbp vdd vdd sg13_lv_pmos w=6u l=2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
 * CMFB sensing
@@ -91,21 +94,4 @@ xm_rbonn refreshn_bot p2 outn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0
 * PMOS half, for outputs up to 0.8 V
 xm_rbopn refreshn_bot p2b outn vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* wire loads
-xw_tail tail vss cparasitic c=10f
-xw_foldp foldp vss cparasitic c=5f
-xw_foldn foldn vss cparasitic c=5f
-xw_topp topp vss cparasitic c=3f
-xw_topn topn vss cparasitic c=3f
-xw_cmfb cmfb vss cparasitic c=5f
-xw_boostp boostp vss cparasitic c=2f
-xw_boostn boostn vss cparasitic c=2f
-xw_boostp_mid boostp_mid vss cparasitic c=1f
-xw_boostn_mid boostn_mid vss cparasitic c=1f
-xw_boostp_top boostp_top vss cparasitic c=1f
-xw_boostn_top boostn_top vss cparasitic c=1f
-xw_refreshp_top refreshp_top vss cparasitic c=1f
-xw_refreshp_bot refreshp_bot vss cparasitic c=1f
-xw_refreshn_top refreshn_top vss cparasitic c=1f
-xw_refreshn_bot refreshn_bot vss cparasitic c=1f
 .ends ota1

@@ -2,7 +2,7 @@
 .subckt ota2 inp inn outp outn vcmo vbp vcp vcn vbn p1 p1b p2 p2b vdd vss
 
 * tail and input pair
-* tail: 6 source units, 15 uA
+* tail: 6 source units, 18 uA
 xm_tail tail vbp vdd vdd sg13_lv_pmos w=36u l=2u ng=6 ad=6.84p as=8.64p pd=38.28u ps=50.88u
 * input: 8/1, gm sized for the 0.5 pF load
 xm_inp foldn inp tail tail sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
@@ -10,7 +10,7 @@ xm_inp foldn inp tail tail sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76
 xm_inn foldp inn tail tail sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
 * output branch, p side
-* top source: 3 units, 7.5 uA, half the tail, 36 um^2 for offset
+* top source: 3 units, 9 uA, half the tail, 36 um^2 for offset
 xm_srcp topp vbp vdd vdd sg13_lv_pmos w=18u l=2u ng=3 ad=4.32p as=4.32p pd=25.44u ps=25.44u
 * PMOS cascode: 3 units
 xm_pcasp outp vcp topp vdd sg13_lv_pmos w=8.7u l=1u ng=3 ad=2.088p as=2.088p pd=13.04u ps=13.04u
@@ -22,7 +22,7 @@ xm_sinkp foldp vbn vss vss sg13_lv_nmos w=7.2u l=3u ng=3 ad=1.728p as=1.728p pd=
 xm_cmsinkp foldp cmfb vss vss sg13_lv_nmos w=7.2u l=3u ng=3 ad=1.728p as=1.728p pd=11.04u ps=11.04u
 
 * output branch, n side
-* top source: 3 units, 7.5 uA, half the tail
+* top source: 3 units, 9 uA, half the tail
 xm_srcn topn vbp vdd vdd sg13_lv_pmos w=18u l=2u ng=3 ad=4.32p as=4.32p pd=25.44u ps=25.44u
 * PMOS cascode: 3 units
 xm_pcasn outn vcp topn vdd sg13_lv_pmos w=8.7u l=1u ng=3 ad=2.088p as=2.088p pd=13.04u ps=13.04u
@@ -34,24 +34,26 @@ xm_sinkn foldn vbn vss vss sg13_lv_nmos w=7.2u l=3u ng=3 ad=1.728p as=1.728p pd=
 xm_cmsinkn foldn cmfb vss vss sg13_lv_nmos w=7.2u l=3u ng=3 ad=1.728p as=1.728p pd=11.04u ps=11.04u
 
 * cascode boost, p side
-* boost input: weak inversion, its gate-source voltage sets the folding node
+* boost input: deep weak inversion, its gate-source voltage sets the folding node
+* A quarter unit of current holds the folding node near 0.33 V at the slow corner and
+* keeps the boost loop slower than the folding node, where a whole unit rang at 300 MHz.
 xm_bampp boostp_mid foldp vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * NMOS cascode unit for the boost gain
 xm_bcasp boostp vcn boostp_mid vss sg13_lv_nmos w=0.7u l=0.5u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
-* PMOS cascode unit
-xm_bpcasp boostp vcp boostp_top vdd sg13_lv_pmos w=2.9u l=1u ng=1 ad=0.986p as=0.986p pd=6.48u ps=6.48u
-* source unit, 2.5 uA
-xm_bsrcp boostp_top vbp vdd vdd sg13_lv_pmos w=6u l=2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* PMOS cascode, quarter unit
+xm_bpcasp boostp vcp boostp_top vdd sg13_lv_pmos w=0.75u l=1u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+* source, quarter unit, 0.75 uA
+xm_bsrcp boostp_top vbp vdd vdd sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
 * cascode boost, n side
-* boost input: weak inversion, its gate-source voltage sets the folding node
+* boost input, mirror of m_bampp
 xm_bampn boostn_mid foldn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * NMOS cascode unit for the boost gain
 xm_bcasn boostn vcn boostn_mid vss sg13_lv_nmos w=0.7u l=0.5u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
-* PMOS cascode unit
-xm_bpcasn boostn vcp boostn_top vdd sg13_lv_pmos w=2.9u l=1u ng=1 ad=0.986p as=0.986p pd=6.48u ps=6.48u
-* source unit, 2.5 uA
-xm_bsrcn boostn_top vbp vdd vdd sg13_lv_pmos w=6u l=2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* PMOS cascode, quarter unit
+xm_bpcasn boostn vcp boostn_top vdd sg13_lv_pmos w=0.75u l=1u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+* source, quarter unit, 0.75 uA
+xm_bsrcn boostn_top vbp vdd vdd sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
 * CMFB sensing
 * sense: 100 fF, bottom plate on the output

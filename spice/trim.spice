@@ -26,11 +26,6 @@ xmlnn0 bn0 g0 vt7 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u p
 xmlnp0 bn0 gb0 vt7 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xcp0_1 top_p bp0 cap_cmim w=1.6u l=1.6u
 xcn0_1 top_n bn0 cap_cmim w=1.6u l=1.6u
-xwb0p bp0 vss cparasitic c=1f
-xwb0n bn0 vss cparasitic c=1f
-xwg0 g0 vss cparasitic c=1f
-xwgb0 gb0 vss cparasitic c=1f
-xwm0 gm0 vss cparasitic c=0.2f
 
 * bit 1: 2 units a side
 * enable gate: NAND with p2, then an inverter, minimum size for a static pin
@@ -53,11 +48,6 @@ xcp1_1 top_p bp1 cap_cmim w=1.6u l=1.6u
 xcp1_2 top_p bp1 cap_cmim w=1.6u l=1.6u
 xcn1_1 top_n bn1 cap_cmim w=1.6u l=1.6u
 xcn1_2 top_n bn1 cap_cmim w=1.6u l=1.6u
-xwb1p bp1 vss cparasitic c=1f
-xwb1n bn1 vss cparasitic c=1f
-xwg1 g1 vss cparasitic c=1f
-xwgb1 gb1 vss cparasitic c=1f
-xwm1 gm1 vss cparasitic c=0.2f
 
 * bit 2: 4 units a side
 * enable gate: NAND with p2, then an inverter, minimum size for a static pin
@@ -84,11 +74,6 @@ xcn2_1 top_n bn2 cap_cmim w=1.6u l=1.6u
 xcn2_2 top_n bn2 cap_cmim w=1.6u l=1.6u
 xcn2_3 top_n bn2 cap_cmim w=1.6u l=1.6u
 xcn2_4 top_n bn2 cap_cmim w=1.6u l=1.6u
-xwb2p bp2 vss cparasitic c=2f
-xwb2n bn2 vss cparasitic c=2f
-xwg2 g2 vss cparasitic c=1f
-xwgb2 gb2 vss cparasitic c=1f
-xwm2 gm2 vss cparasitic c=0.2f
 
 * bit 3: 8 units a side
 * enable gate: NAND with p2, then an inverter, minimum size for a static pin
@@ -123,11 +108,6 @@ xcn3_5 top_n bn3 cap_cmim w=1.6u l=1.6u
 xcn3_6 top_n bn3 cap_cmim w=1.6u l=1.6u
 xcn3_7 top_n bn3 cap_cmim w=1.6u l=1.6u
 xcn3_8 top_n bn3 cap_cmim w=1.6u l=1.6u
-xwb3p bp3 vss cparasitic c=3f
-xwb3n bn3 vss cparasitic c=3f
-xwg3 g3 vss cparasitic c=1f
-xwgb3 gb3 vss cparasitic c=1f
-xwm3 gm3 vss cparasitic c=0.2f
 
 * bit 4: 16 units a side
 * enable gate: NAND with p2, then an inverter, minimum size for a static pin
@@ -178,11 +158,6 @@ xcn4_13 top_n bn4 cap_cmim w=1.6u l=1.6u
 xcn4_14 top_n bn4 cap_cmim w=1.6u l=1.6u
 xcn4_15 top_n bn4 cap_cmim w=1.6u l=1.6u
 xcn4_16 top_n bn4 cap_cmim w=1.6u l=1.6u
-xwb4p bp4 vss cparasitic c=5f
-xwb4n bn4 vss cparasitic c=5f
-xwg4 g4 vss cparasitic c=1f
-xwgb4 gb4 vss cparasitic c=1f
-xwm4 gm4 vss cparasitic c=0.2f
 
 * bit 5: 32 units a side
 * enable gate: NAND with p2, then an inverter, minimum size for a static pin
@@ -265,13 +240,5 @@ xcn5_29 top_n bn5 cap_cmim w=1.6u l=1.6u
 xcn5_30 top_n bn5 cap_cmim w=1.6u l=1.6u
 xcn5_31 top_n bn5 cap_cmim w=1.6u l=1.6u
 xcn5_32 top_n bn5 cap_cmim w=1.6u l=1.6u
-xwb5p bp5 vss cparasitic c=9f
-xwb5n bn5 vss cparasitic c=9f
-xwg5 g5 vss cparasitic c=1f
-xwgb5 gb5 vss cparasitic c=1f
-xwm5 gm5 vss cparasitic c=0.2f
 
-* top plates run over the whole array
-xwtp top_p vss cparasitic c=15f
-xwtn top_n vss cparasitic c=15f
 .ends trim

@@ -40,7 +40,7 @@ proc ngspice_once {deck} {
 # Fail on any error that a run reported.
 proc ngspice_check {deck text} {
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|no such command|unable to open|undefined parameter|failed!} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|no such command|unable to open|undefined parameter|failed!} $line]} {
             error "ngspice reported a problem in $deck: [string trim $line]"
         }
     }
