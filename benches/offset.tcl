@@ -1,7 +1,7 @@
 # First-integrator input offset, before and after the trim search
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {ngspice sinc2 trim_search offset} {
+foreach library {ngspice ngspice_pipe sinc2 trim_search offset} {
     source [file join $root tcl $library.tcl]
 }
 
@@ -10,10 +10,17 @@ set netlist [bench_env SIGNOFF_NETLIST]
 set folder [bench_env SIGNOFF_DIR]
 fconfigure stdout -buffering line
 
-# measurement: inputs at common mode, DAC alternating, drift over four cycles after two
+# measurement: inputs at common mode, DAC alternating, U1 read in phase 1
+# Every measurement on one header runs in one transient, window after window from
+# a single reset. Windows are an even number of cycles because the DAC alternates.
+# Two cycles repeat within 0.005 mV, ten times finer than the trim needs.
 set coefficient 0.25
-set first_read 2
-set last_read 6
+set period 390.625e-9
+set settle_cycles 2
+set window_cycles 2
+set most_windows 12
+set step_limits_mv {0.3 0.5}
+set repeat_limit_mv 0.05
 
 # Write a header for the typical corner with the same seed and statistical sections.
 proc typical_header {header path} {
@@ -32,31 +39,27 @@ proc typical_header {header path} {
     return $path
 }
 
-# Simulate the first integrator with TRIM at a code and return the offset in mV.
-# At the typical corner the typical header and the bench's own are the same
-# text, so a code that was already simulated with the same models is not run again.
-proc measure_offset {header name code} {
-    global folder netlist root coefficient first_read last_read measured
-    set key [list [read_text $header] $code]
-    if {[dict exists $measured $key]} {
-        set offset [dict get $measured $key]
-        puts [format "  %s: code %d, offset %.4f mV, same models as an earlier run" $name $code $offset]
-        return $offset
+# Return the supply of a header, which sets the TRIM pin level.
+proc header_supply {header} {
+    if {![regexp -line {^\.param vdd=(\S+)\s*$} [read_text $header] -> vdd] || ![string is double -strict $vdd]} {
+        error "the header $header sets no numeric vdd"
     }
-    set levels [trim_bits $code]
+    return $vdd
+}
+
+# Write the deck of one session, with TRIM at code 0 and any fallback option.
+proc session_deck {header name extra} {
+    global folder netlist root period
     set deck [file join $folder $name.sp]
     write_text $deck [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
-        @T0@ [lindex $levels 0] @T1@ [lindex $levels 1] @T2@ [lindex $levels 2] \
-        @T3@ [lindex $levels 3] @T4@ [lindex $levels 4] @T5@ [lindex $levels 5] \
-        @FIRST@ $first_read @LAST@ $last_read] {* Elvos first-integrator offset
+        @PERIOD@ $period @EXTRA@ $extra] {* Elvos first-integrator offset, one transient
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/integ2.spice
 .include @ROOT@/benches/supplies.sp
-.param period=390.625n
-.param release={0.5*period} read1={release+@FIRST@*period} read2={release+@LAST@*period}
+.param period=@PERIOD@
+.param release={0.5*period}
 .option method=gear reltol=1e-4 abstol=1e-11 cshunt=1e-15
-.optran 0 0 0 100p 10n 0
 
 * clock, high in phase 1 from a quarter period
 .param clock_delay={period/4}
@@ -84,13 +87,26 @@ ry2 y2src y2 100
 vy2bsrc y2bsrc 0 0
 ry2b y2bsrc y2b 100
 
-* trim code
-vtrim0 trim0 0 {@T0@*vdd}
-vtrim1 trim1 0 {@T1@*vdd}
-vtrim2 trim2 0 {@T2@*vdd}
-vtrim3 trim3 0 {@T3@*vdd}
-vtrim4 trim4 0 {@T4@*vdd}
-vtrim5 trim5 0 {@T5@*vdd}
+* trim code, altered between windows
+* Each pin is driven through 1 kOhm into 1 pF, so a new code arrives on a 1 ns edge.
+vtrim0 trimsrc0 0 0
+rtrim0 trimsrc0 trim0 1k
+ctrim0 trim0 0 1p
+vtrim1 trimsrc1 0 0
+rtrim1 trimsrc1 trim1 1k
+ctrim1 trim1 0 1p
+vtrim2 trimsrc2 0 0
+rtrim2 trimsrc2 trim2 1k
+ctrim2 trim2 0 1p
+vtrim3 trimsrc3 0 0
+rtrim3 trimsrc3 trim3 1k
+ctrim3 trim3 0 1p
+vtrim4 trimsrc4 0 0
+rtrim4 trimsrc4 trim4 1k
+ctrim4 trim4 0 1p
+vtrim5 trimsrc5 0 0
+rtrim5 trimsrc5 trim5 1k
+ctrim5 trim5 0 1p
 
 * first integrator, loaded by the second and its comparator
 xclkgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 clkgen
@@ -101,46 +117,180 @@ xcomp1 u1p u1n p2eb q1 q1b vdd 0 comparator
 xinteg2 u1p u1n vrefp vrefn u2p u2n y1 y1b y2 y2b rst
 + vcmo vcmi vbp vcp vcn vbn p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 integ2
 
-.csparam read1={read1}
-.csparam read2={read2}
-
-.control
-save v(u1p) v(u1n)
-let tend = read2 + 10n
-tran 1n $&tend 0 20n
-let u1 = v(u1p) - v(u1n)
-meas tran u_first find u1 at=$&read1
-meas tran u_last find u1 at=$&read2
-.endc
+@EXTRA@
 .end
 }]
-    set figures [ngspice_figures [ngspice_run $deck]]
-    set offset [offset_from_drift [ngspice_figure $figures u_first] [ngspice_figure $figures u_last] \
-        [expr {$last_read - $first_read}] $coefficient]
-    puts [format "  %s: code %d, offset %.4f mV" $name $code $offset]
-    dict set measured $key $offset
+    return $deck
+}
+
+# Time of a read, counted in windows after the settling cycles.
+# Reads fall a quarter period after a rising clock edge, in mid phase 1, where the
+# DAC pulse sources already place a time point.
+proc read_time {window} {
+    global period settle_cycles window_cycles
+    return [expr {(0.5 + $settle_cycles + $window * $window_cycles) * $period}]
+}
+
+# Start a session on a header: release reset, let integ1 settle and read U1.
+proc session_start {name header extra} {
+    global most_windows session
+    array unset session $name,*
+    set session($name,supply) [header_supply $header]
+    set session($name,code) 0
+    set session($name,window) 0
+    set session($name,measured) [dict create]
+    set session($name,history) {}
+    set stop [expr {[read_time $most_windows] + 10e-9}]
+    set channel [pipe_open [session_deck $header $name $extra] "tran 1n $stop 0 20n"]
+    set session($name,channel) $channel
+
+    # Find the operating point by a transient alone. Source stepping can settle on
+    # a state with U1 at the rail, from which the CMFB needs many cycles to recover.
+    pipe_command $channel [list "save v(u1p) v(u1n)" "optran 0 0 0 100n 10u 0"]
+
+    # first read after settling
+    set time [read_time 0]
+    pipe_advance $channel $time
+    set session($name,u1) [u1_at $channel $time]
+}
+
+# Read the first integrator's differential output at a time.
+proc u1_at {channel time} {
+    lassign [pipe_read $channel $time {v(u1p) v(u1n)}] positive negative
+    return [expr {$positive - $negative}]
+}
+
+# Hold TRIM at a code for one window and return the offset in mV.
+# The array switches in phase 2, so a code set just after the read in phase 1
+# acts on every integration of the window. A code already measured in this
+# session is not measured again.
+proc window_offset {name code {again 0}} {
+    global session coefficient window_cycles
+    if {!$again && [dict exists $session($name,measured) $code]} {
+        set offset [dict get $session($name,measured) $code]
+        puts [format "  %s: code %d, offset %.4f mV, measured earlier in this run" $name $code $offset]
+        return $offset
+    }
+    set channel $session($name,channel)
+
+    # set the code
+    if {$code != $session($name,code)} {
+        set bit 0
+        foreach level [trim_bits $code] {
+            pipe_alter $channel vtrim$bit [expr {$level * $session($name,supply)}]
+            incr bit
+        }
+        set session($name,code) $code
+    }
+
+    # integrate for one window
+    set window [incr session($name,window)]
+    set time [read_time $window]
+    pipe_advance $channel $time
+    set u1 [u1_at $channel $time]
+    set offset [offset_from_drift $session($name,u1) $u1 $window_cycles $coefficient]
+    set session($name,u1) $u1
+
+    puts [format "  %s: window %d, code %d, offset %.4f mV" $name $window $code $offset]
+    dict set session($name,measured) $code $offset
+    lappend session($name,history) [list $code $offset]
     return $offset
 }
 
-# Give each run of the search its own deck.
-proc search_step {header code} {
-    incr ::step
-    return [measure_offset $header search$::step $code]
+# Report what a session cost.
+proc session_usage {name} {
+    global session
+    lassign [pipe_usage $session($name,channel)] accepted rejected
+    puts [format "  %s: %d windows, %d time points accepted and %d rejected" \
+        $name $session($name,window) $accepted $rejected]
 }
 
-# offset at the corner before trim
-set measured [dict create]
-puts "offset: corner $env(SIGNOFF_CORNER), seed $env(SIGNOFF_SEED)"
-set before [measure_offset $header corner_untrimmed 0]
+# Run a script on a fresh session of a header and close it.
+# A session that stops with "timestep too small" is restarted from reset with the
+# next fallback option, and the script runs again from its start.
+proc with_session {name header script} {
+    global pipe_fallbacks
+    foreach extra $pipe_fallbacks {
+        if {$extra ne ""} {
+            puts "  $name: timestep too small, restart from reset with '$extra'"
+        }
+        set status [catch {
+            session_start $name $header $extra
+            uplevel 1 $script
+            session_usage $name
+        } result options]
+        catch {pipe_close $::session($name,channel)}
+        if {$status == 0} {
+            return $result
+        }
+        if {[dict get $options -errorcode] ne {NGSPICE TIMESTEP}} {
+            return -options $options $result
+        }
+        puts "  $name: $result"
+    }
+    error "ngspice stopped with timestep too small in every session on $header"
+}
 
-# trim search at typical with the same seed
+# Trim step in mV from the first two windows of the search, which differ in code.
+# A code that did not take effect mid-run reads as a step of zero.
+proc trim_step {name} {
+    global session step_limits_mv
+    lassign [lindex $session($name,history) 0] first_code first_offset
+    lassign [lindex $session($name,history) 1] second_code second_offset
+    if {$second_code eq "" || $first_code == $second_code} {
+        error "the search in $name gave no two windows of different codes"
+    }
+    set step [expr {($second_offset - $first_offset) / ($second_code - $first_code)}]
+    puts [format "trim_step_mv = %.4f" $step]
+    lassign $step_limits_mv lowest highest
+    if {$step < $lowest || $step > $highest} {
+        error [format "the trim step read %.4f mV between codes %d and %d, outside %s to %s mV" \
+            $step $first_code $second_code $lowest $highest]
+    }
+    return $step
+}
+
+# Measure a code once more and check that the two windows agree.
+proc repeat_offset {name code} {
+    global session repeat_limit_mv
+    set first [dict get $session($name,measured) $code]
+    set second [window_offset $name $code 1]
+    set difference [expr {abs($second - $first)}]
+    puts [format "repeat_mv = %.4f" $difference]
+    if {$difference > $repeat_limit_mv} {
+        error [format "two windows at code %d read %.4f and %.4f mV, more than %s mV apart" \
+            $code $first $second $repeat_limit_mv]
+    }
+    return $second
+}
+
+puts "offset: corner $env(SIGNOFF_CORNER), seed $env(SIGNOFF_SEED), $window_cycles cycles a window"
 set typical [typical_header $header [file join $folder typical.spice]]
-set step 0
-lassign [trim_search [list search_step $typical]] code residue
+
+# At the typical corner the two headers are the same text, so one session does it all.
+if {[read_text $typical] eq [read_text $header]} {
+    with_session typical $typical {
+        set before [window_offset typical 0]
+        lassign [trim_search [list window_offset typical]] code residue
+        trim_step typical
+        set after [repeat_offset typical $code]
+    }
+} else {
+    # trim search at typical with the same seed
+    with_session typical $typical {
+        lassign [trim_search [list window_offset typical]] code residue
+        trim_step typical
+        repeat_offset typical $code
+    }
+
+    # offset at the corner, untrimmed and then with the code held
+    with_session corner $header {
+        set before [window_offset corner 0]
+        set after [window_offset corner $code]
+    }
+}
+
 puts [format "trim_code = %d" $code]
 puts [format "typical_residue_mv = %.4f" $residue]
-
-# offset at the corner with the code held
-set after [measure_offset $header corner_trimmed $code]
 puts [format "before_trim_mv = %.4f" [expr {abs($before)}]]
 puts [format "after_trim_mv = %.4f" [expr {abs($after)}]]

@@ -1,7 +1,7 @@
 # Tests of the measurement code
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {ngspice sinc2 trim_search offset stability} {
+foreach library {ngspice ngspice_pipe sinc2 trim_search offset stability coefficients netlist linearity} {
     source [file join $root tcl $library.tcl]
 }
 set cases [file join $root tests cases]
@@ -48,6 +48,106 @@ proc linear_part {offset step code} {
     return [expr {$offset + $step * $code}]
 }
 
+# Make the record of an ideal 1-1 cascade from its coefficients, one sample a cycle.
+proc cascade_record {coefficients offsets_mv input full_scale samples} {
+    lassign $coefficients a c ca d
+    lassign $offsets_mv offset1 offset2
+    set u1 0.0
+    set u2 0.0
+    set record [dict create u1 {} u2 {} y1 {} y2 {}]
+    for {set n 0} {$n < $samples} {incr n} {
+        set y1 [expr {$u1 >= 0 ? 1 : -1}]
+        set y2 [expr {$u2 >= 0 ? 1 : -1}]
+        foreach name {u1 u2 y1 y2} {
+            dict lappend record $name [set $name]
+        }
+        set next [expr {$u1 + $a * $full_scale * ($input - $y1) + 0.001 * $offset1}]
+        set u2 [expr {$u2 + $c * $u1 - $ca * $full_scale * $y1 - $d * $full_scale * $y2 + 0.001 * $offset2}]
+        set u1 $next
+    }
+    return $record
+}
+
+# Spoil a record as a case asks: negate, delay by one sample, fill, clip or replace one sample.
+proc spoil_record {record fields} {
+    if {[dict exists $fields negate]} {
+        foreach name [dict get $fields negate] {
+            set values {}
+            foreach value [dict get $record $name] {
+                lappend values [expr {-$value}]
+            }
+            dict set record $name $values
+        }
+    }
+    if {[dict exists $fields delay]} {
+        foreach name [dict get $fields delay] {
+            set values [dict get $record $name]
+            dict set record $name [list [lindex $values 0] {*}[lrange $values 0 end-1]]
+        }
+    }
+    if {[dict exists $fields fill]} {
+        foreach {name value} [dict get $fields fill] {
+            dict set record $name [lrepeat [llength [dict get $record $name]] $value]
+        }
+    }
+    if {[dict exists $fields clip]} {
+        lassign [dict get $fields clip] name limit
+        set values {}
+        foreach value [dict get $record $name] {
+            lappend values [expr {max(-$limit, min($limit, $value))}]
+        }
+        dict set record $name $values
+    }
+    if {[dict exists $fields replace]} {
+        lassign [dict get $fields replace] name index word
+        set values [dict get $record $name]
+        lset values $index $word
+        dict set record $name $values
+    }
+    return $record
+}
+
+# Flatten a case's netlist, break its loops if asked, and compare the
+# result line by line with the file that the case names.
+proc netlist_case {fields folder} {
+    set library [netlist_parse [read_text [file join $folder [dict get $fields file]]]]
+    set elements [netlist_flatten $library [dict get $fields cell]]
+    if {[dict get $fields check] eq "break"} {
+        set elements [netlist_break_outputs $elements xota]
+        set elements [netlist_break_cmfb $elements xota xota_cmfb_g]
+    }
+    set expected {}
+    foreach line [split [read_text [file join $folder [dict get $fields lines]]] \n] {
+        set line [string trim $line]
+        if {$line ne "" && [string index $line 0] ni {* .}} {
+            lappend expected $line
+        }
+    }
+    set number 0
+    foreach tokens $elements line $expected {
+        incr number
+        if {[join $tokens] ne $line} {
+            error "line $number reads '[join $tokens]' instead of '$line'"
+        }
+    }
+    return [llength $expected]
+}
+
+# Check a recorded reply of ngspice in pipe mode and read what the case asks from it.
+proc pipe_case {fields folder} {
+    set name [dict get $fields file]
+    set text [pipe_check $name [read_text [file join $folder $name]]]
+    switch -- [dict get $fields check] {
+        pipe_stop {
+            return [pipe_stopped_at $text [dict get $fields target]]
+        }
+        pipe_usage {
+            return [pipe_usage_figures $text]
+        }
+    }
+    return [pipe_values $text [dict get $fields names]]
+}
+
 # Work out one case and return its result.
 proc run_case {fields folder} {
     switch -- [dict get $fields check] {
@@ -81,6 +181,44 @@ proc run_case {fields folder} {
         }
         table {
             return [ngspice_table [file join $folder [dict get $fields file]]]
+        }
+        coefficients {
+            set record [cascade_record [dict get $fields cascade] [dict get $fields offsets_mv] \
+                [dict get $fields input] [dict get $fields full_scale] [dict get $fields samples]]
+            set record [spoil_record $record $fields]
+            set fit [stage_coefficients [dict get $record u1] [dict get $record u2] \
+                [dict get $record y1] [dict get $record y2] [dict get $fields input] [dict get $fields full_scale]]
+            set values {}
+            foreach name [dict get $fields report] {
+                lappend values [dict get $fit $name]
+            }
+            return $values
+        }
+        linearity {
+            return [transfer_linearity [dict get $fields steps] [dict get $fields outputs] \
+                [dict get $fields full_scale] [dict get $fields coefficient]]
+        }
+        decisions {
+            return [decision_mismatches [dict get $fields outputs] [dict get $fields decisions] [dict get $fields margin]]
+        }
+        flatten - break {
+            # An expected failure must fail for the reason the case gives.
+            set status [catch {netlist_case $fields $folder} result]
+            if {$status && [dict exists $fields says] && [string first [dict get $fields says] $result] < 0} {
+                return "another error: $result"
+            }
+            return -code $status $result
+        }
+        pipe_stop - pipe_read - pipe_usage {
+            # An expected failure must fail for the reason and with the code the case gives.
+            set status [catch {pipe_case $fields $folder} result options]
+            if {$status && [dict exists $fields says] && [string first [dict get $fields says] $result] < 0} {
+                return "another error: $result"
+            }
+            if {$status && [dict exists $fields code] && [dict get $options -errorcode] ne [dict get $fields code]} {
+                return "another error code: [dict get $options -errorcode]"
+            }
+            return -code $status $result
         }
         default {
             error "unknown check '[dict get $fields check]'"
