@@ -2,8 +2,11 @@
 
 CONFIG := signoff/elvos.toml
 RTL := build/elvos_combiner.vvp
+GDS := build/layout/integ1.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all build test track track-doubled settle signoff clean
+.PHONY: all build test track track-doubled settle crossings signoff layout layout-png clean
 
 all: build
 
@@ -26,8 +29,24 @@ track: build
 track-doubled: build
 	ELVOS_REF_OHMS=20 signoff sim $(CONFIG) track --corner tt --out build/signoff/track_doubled
 
+# first integrator layout, with EXTBlock added over the rppd bars after Magic
+layout:
+	rm -f $(GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integ1.tcl < /dev/null
+	test -s $(GDS)
+	$(PYTHON_EXE) layout/extblock.py $(GDS)
+
+# picture of the layout for the documents
+layout-png: layout
+	klayout -zz -rd gds=$(GDS) -rd png=doc/integ1_layout.png -r layout/png.py
+
 settle:
 	signoff sim $(CONFIG) settle
+
+# each block's shortest bench at the crossings, outside CI; build/signoff/crossings/spec/table.md has the figures
+CROSSINGS := ss_hot,ff_cold,ff_hot_low,ss_bcs,ff_wcs
+crossings: build layout
+	signoff sim benches/crossings.toml settle stab1 stab2 startup --corner $(CROSSINGS) -j 4 --out build/signoff/crossings
 
 signoff: build
 	signoff run $(CONFIG)
