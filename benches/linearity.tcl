@@ -10,45 +10,51 @@ set netlist [bench_env SIGNOFF_NETLIST]
 set folder [bench_env SIGNOFF_DIR]
 fconfigure stdout -buffering line
 
-# steps: input level x and decision y, alternating in sign
-set steps {{-1 1} {1 -1} {-0.5 1} {0.5 -1} {0 1} {0 -1} {0.5 1} {-0.5 -1} {1 1} {-1 -1}}
+# steps: input level x and decision y, ordered so that U1 stays within 0.2 V
+set steps {{0 -1} {-1 1} {1 -1} {-0.5 1} {0.5 -1} {0 1} {0.5 1} {-0.5 -1} {1 1} {-1 -1}}
 set coefficient 0.25
 set first_cycle 4
 set period 390.625e-9
 
-# Each step takes two cycles: RST is released late in phase 1 of the first, the
-# integrator integrates x - y in its phase 2, and U1 is read in phase 1 of the
-# second, before RST clears it again. The input and the decision change in the
-# phase 2 before each step, while RST holds the DAC off.
+# One step a cycle, with no reset between steps, so the narrow reset switches
+# play no part. Each input changes in the phase 2 before its step, while the
+# input switches are open, and each decision early in its own phase 1. U1 is
+# read late in every phase 1, and a step is the difference of two reads.
 set vinp [list "0 {vcm+([lindex $steps 0 0])*half}"]
 set vinn [list "0 {vcm-([lindex $steps 0 0])*half}"]
-set y1 [list "0 {[expr {[lindex $steps 0 1] > 0 ? "vdd" : "0"}]}"]
-set y1b [list "0 {[expr {[lindex $steps 0 1] > 0 ? "0" : "vdd"}]}"]
-set rst [list "0 {vdd}"]
+set level [expr {[lindex $steps 0 1] > 0 ? "vdd" : "0"}]
+set y1 [list "0 {$level}"]
+set y1b [list "0 {[expr {$level eq "vdd" ? "0" : "vdd"}]}"]
+set rst "0 {vdd} {$first_cycle*period+100n} {vdd} {$first_cycle*period+101n} 0"
 set reads {}
 set previous [lindex $steps 0]
-for {set index 0} {$index < [llength $steps]} {incr index} {
+for {set index 0} {$index <= [llength $steps]} {incr index} {
+    set cycle [expr {$first_cycle + $index}]
+    lappend reads [format "meas tran read%d find u1 at=%.6g" $index [expr {$cycle * $period + 185e-9}]]
+    if {$index == [llength $steps]} {
+        break
+    }
+    lappend reads [format "meas tran input%d find vin at=%.6g" $index [expr {$cycle * $period + 185e-9}]]
     lassign [lindex $steps $index] x y
     lassign $previous x0 y0
-    set cycle [expr {$first_cycle + 2 * $index}]
     if {$index > 0} {
-        set change "[expr {$cycle - 0.5}]*period"
+        set change "[expr {$cycle - 0.25}]*period"
         lappend vinp "{$change} {vcm+($x0)*half} {$change+1n} {vcm+($x)*half}"
         lappend vinn "{$change} {vcm-($x0)*half} {$change+1n} {vcm-($x)*half}"
-        lappend y1 "{$change} {[expr {$y0 > 0 ? "vdd" : "0"}]} {$change+1n} {[expr {$y > 0 ? "vdd" : "0"}]}"
-        lappend y1b "{$change} {[expr {$y0 > 0 ? "0" : "vdd"}]} {$change+1n} {[expr {$y > 0 ? "0" : "vdd"}]}"
+        set decide "$cycle*period+30n"
+        set before [expr {$y0 > 0 ? "vdd" : "0"}]
+        set after [expr {$y > 0 ? "vdd" : "0"}]
+        lappend y1 "{$decide} {$before} {$decide+1n} {$after}"
+        lappend y1b "{$decide} {[expr {$before eq "vdd" ? "0" : "vdd"}]} {$decide+1n} {[expr {$after eq "vdd" ? "0" : "vdd"}]}"
     }
-    lappend rst "{$cycle*period+150n} {vdd} {$cycle*period+151n} 0 {[expr {$cycle + 1}]*period+160n} 0 {[expr {$cycle + 1}]*period+161n} {vdd}"
-    lappend reads [format "meas tran input%d find vin at=%.6g" $index [expr {$cycle * $period + 100e-9}]]
-    lappend reads [format "meas tran step%d find u1 at=%.6g" $index [expr {($cycle + 1) * $period + 100e-9}]]
     set previous [list $x $y]
 }
-set stop "[expr {$first_cycle + 2 * [llength $steps]}]*period"
+set stop "[expr {$first_cycle + [llength $steps] + 0.5}]*period"
 
-puts "linearity: [llength $steps] steps from reset, x - y from -2 to 2"
+puts "linearity: [llength $steps] steps, one a cycle, x - y from -2 to 2"
 set deck [file join $folder linearity.sp]
 write_text $deck [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
-    @VINP@ [join $vinp] @VINN@ [join $vinn] @Y1@ [join $y1] @Y1B@ [join $y1b] @RST@ [join $rst] \
+    @VINP@ [join $vinp] @VINN@ [join $vinn] @Y1@ [join $y1] @Y1B@ [join $y1b] @RST@ $rst \
     @READS@ [join $reads \n] @STOP@ $stop] {* Elvos first-integrator charge transfer
 .include @HEADER@
 .include @NETLIST@
@@ -61,7 +67,7 @@ write_text $deck [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $r
 .param clock_delay=0
 .include @ROOT@/benches/clock.sp
 
-* stepped input, decision and reset
+* stepped input and decision, reset released before the first step
 vinpsrc inpsrc 0 pwl(@VINP@)
 rinp inpsrc vinp 100
 vinnsrc innsrc 0 pwl(@VINN@)
@@ -109,7 +115,7 @@ if {![regexp {Note: Simulation executed} $log] || [regexp -nocase {tran simulati
     error "the transient did not reach its end"
 }
 
-# Fit U1 against the input at the pins less the reference at the pins. The
+# Fit the steps of U1 against the input at the pins less the reference at the pins. The
 # reference pins sit about 0.24 mV low through the bench's 10 ohm, which would
 # read as a bend if the step were taken as x - y.
 set full_scale [ngspice_figure $figures vref_pins]
@@ -117,10 +123,10 @@ set inputs {}
 set outputs {}
 for {set index 0} {$index < [llength $steps]} {incr index} {
     lassign [lindex $steps $index] x y
-    set u [ngspice_figure $figures step$index]
+    set u [expr {[ngspice_figure $figures read[expr {$index + 1}]] - [ngspice_figure $figures read$index]}]
     lappend inputs [expr {[ngspice_figure $figures input$index] - $y * $full_scale}]
     lappend outputs $u
-    puts [format "  step %d: x = %+.2f, y = %+d, u1 = %+.6f V" $index $x $y $u]
+    puts [format "  step %d: x = %+.2f, y = %+d, change of u1 = %+.6f V" $index $x $y $u]
 }
 lassign [transfer_linearity $inputs $outputs $full_scale $coefficient] gain_error deviation
 puts [format "vref_pins_v = %.6f" $full_scale]

@@ -5,6 +5,14 @@ foreach library {ngspice ngspice_pipe sinc2 trim_search offset} {
     source [file join $root tcl $library.tcl]
 }
 
+# The offset is a drift of about 0.1 mV over two cycles, so a session keeps the
+# gear method and its tolerances: on the same sample at typical the trapezoidal
+# method read 0.25 mV away from the gear method, and a gmin of 1e-10 S leaks
+# 40 pA at every node. A session that stops with "timestep too small" at a clock
+# edge is restarted from reset with a smaller largest time step, which changes
+# only the sequence of steps; one that stops with every step fails the sample.
+set session_max_steps {20n 13n 7n}
+
 set header [bench_env SIGNOFF_HEADER]
 set netlist [bench_env SIGNOFF_NETLIST]
 set folder [bench_env SIGNOFF_DIR]
@@ -20,6 +28,7 @@ set settle_cycles 2
 set window_cycles 2
 set most_windows 12
 set step_limits_mv {0.3 0.5}
+set trim_step_span 8
 set repeat_limit_mv 0.05
 
 # Write a header for the typical corner with the same seed and statistical sections.
@@ -132,7 +141,7 @@ proc read_time {window} {
 }
 
 # Start a session on a header: release reset, let integ1 settle and read U1.
-proc session_start {name header extra} {
+proc session_start {name header max_step} {
     global most_windows session
     array unset session $name,*
     set session($name,supply) [header_supply $header]
@@ -141,7 +150,7 @@ proc session_start {name header extra} {
     set session($name,measured) [dict create]
     set session($name,history) {}
     set stop [expr {[read_time $most_windows] + 10e-9}]
-    set channel [pipe_open [session_deck $header $name $extra] "tran 1n $stop 0 20n"]
+    set channel [pipe_open [session_deck $header $name ""] "tran 1n $stop 0 $max_step"]
     set session($name,channel) $channel
 
     # Find the operating point by a transient alone. Source stepping can settle on
@@ -207,15 +216,15 @@ proc session_usage {name} {
 
 # Run a script on a fresh session of a header and close it.
 # A session that stops with "timestep too small" is restarted from reset with the
-# next fallback option, and the script runs again from its start.
+# next smaller largest step, and the script runs again from its start.
 proc with_session {name header script} {
-    global pipe_fallbacks
-    foreach extra $pipe_fallbacks {
-        if {$extra ne ""} {
-            puts "  $name: timestep too small, restart from reset with '$extra'"
+    global session_max_steps
+    foreach max_step $session_max_steps {
+        if {$max_step ne [lindex $session_max_steps 0]} {
+            puts "  $name: timestep too small, restart from reset with largest step $max_step"
         }
         set status [catch {
-            session_start $name $header $extra
+            session_start $name $header $max_step
             uplevel 1 $script
             session_usage $name
         } result options]
@@ -231,21 +240,35 @@ proc with_session {name header script} {
     error "ngspice stopped with timestep too small in every session on $header"
 }
 
-# Trim step in mV from the first two windows of the search, which differ in code.
-# A code that did not take effect mid-run reads as a step of zero.
+# Trim step in mV, averaged over at least eight codes from the first window (code 0).
+# A code that did not take effect mid-run reads as a step of zero. Neighbouring
+# codes are not enough: on seed 2 the step from 0 to -1, where every bit of the
+# array switches, read 0.29 mV against 0.44 mV on average, because each enabled
+# bit adds its own switch charge. When the search stayed within seven codes of 0,
+# one more window is measured eight codes away.
 proc trim_step {name} {
-    global session step_limits_mv
+    global session step_limits_mv trim_step_span
     lassign [lindex $session($name,history) 0] first_code first_offset
-    lassign [lindex $session($name,history) 1] second_code second_offset
-    if {$second_code eq "" || $first_code == $second_code} {
-        error "the search in $name gave no two windows of different codes"
+    if {$first_code ne "0"} {
+        error "the search in $name did not start at code 0"
     }
-    set step [expr {($second_offset - $first_offset) / ($second_code - $first_code)}]
+    set far_code 0
+    foreach entry $session($name,history) {
+        if {abs([lindex $entry 0]) > abs($far_code)} {
+            set far_code [lindex $entry 0]
+        }
+    }
+    if {abs($far_code) < $trim_step_span} {
+        set far_code [expr {$far_code < 0 ? -$trim_step_span : $trim_step_span}]
+        window_offset $name $far_code
+    }
+    set far_offset [dict get $session($name,measured) $far_code]
+    set step [expr {($far_offset - $first_offset) / $far_code}]
     puts [format "trim_step_mv = %.4f" $step]
     lassign $step_limits_mv lowest highest
     if {$step < $lowest || $step > $highest} {
-        error [format "the trim step read %.4f mV between codes %d and %d, outside %s to %s mV" \
-            $step $first_code $second_code $lowest $highest]
+        error [format "the trim step read %.4f mV between codes 0 and %d, outside %s to %s mV" \
+            $step $far_code $lowest $highest]
     }
     return $step
 }
@@ -277,10 +300,11 @@ if {[read_text $typical] eq [read_text $header]} {
     }
 } else {
     # trim search at typical with the same seed
+    # The repeat of the chosen code is left to the typical corner's own sample of
+    # this seed, which runs the same search on the same header.
     with_session typical $typical {
         lassign [trim_search [list window_offset typical]] code residue
         trim_step typical
-        repeat_offset typical $code
     }
 
     # offset at the corner, untrimmed and then with the code held

@@ -15,21 +15,30 @@
 .include ../spice/integ2.spice
 .param vdd=1.2 vrefp=1.0 vrefn=0.2 vcm=0.6
 .param period=390.625n long={5*period} coefficient=0.25
-.option method=gear reltol=1e-4 abstol=1e-11
+* 1 fF on every node, as in the command benches, so that no node is left with none
+.option method=gear reltol=1e-4 abstol=1e-11 cshunt=1e-15
 
 * supply and bench reference, 10 ohm with decoupling at the pins
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
-cdd vdd 0 100n
+* each 100 nF part with its 50 mOhm series resistance, as in benches/supplies.sp
+cdd vdd_esr 0 100n
+resr_dd vdd vdd_esr 0.05
 vrefpsrc refpsrc 0 {vrefp}
 rrefp refpsrc vrefp 10
-crefp vrefp 0 100n
+crefp vrefp_esr 0 100n
+resr_refp vrefp vrefp_esr 0.05
 vrefnsrc refnsrc 0 {vrefn}
 rrefn refnsrc vrefn 10
-crefn vrefn 0 100n
+crefn vrefn_esr 0 100n
+resr_refn vrefn vrefn_esr 0.05
 ibiassrc 0 ibias dc 10u
 rbiassrc 0 ibias 10meg
 
+* The operating point comes from ngspice's transient fallback, because at time zero the
+* clock is low and RST is high, so the DAC is held off and both Cs1 bottom plates float.
+* They are driven by the input switches in the next phase 1, eight cycles before the
+* first step, so the fallback's start leaves nothing in the measured steps.
 * The generator holds the clock low (phase 2) for each long phase by gating a free-running pulse.
 * step 1 samples x = -1 and integrates it against VREFP on the P side, long phase 2
 * step 2 is its mirror. RST clears both integrators before each step.

@@ -15,21 +15,29 @@
 .include ../spice/integ2.spice
 .param vdd=1.2 vrefp=1.0 vrefn=0.2 vcm=0.6
 .param period=390.625n ramp=1u cycles=40 tend={cycles*period}
-.option method=gear reltol=1e-4 abstol=1e-11
+* 1 fF on every node, as in the command benches, so that no node is left with none
+.option method=gear reltol=1e-4 abstol=1e-11 cshunt=1e-15
 
+* The operating point comes from ngspice's transient fallback, because at time zero the
+* supply is at 0 V and every node of the macro floats. The deck measures the power-up
+* from that state, so the fallback is the start that it means.
 * supply ramp from zero, ammeter at the pin
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd_bench 1
-cdd vdd_bench 0 100n
+* each 100 nF part with its 50 mOhm series resistance, as in benches/supplies.sp
+cdd vdd_esr 0 100n
+resr_dd vdd_bench vdd_esr 0.05
 vmeas_vdd vdd_bench vdd 0
 
 * reference through 10 ohm with its decoupling, and the bias current
 vrefpsrc refpsrc 0 {vrefp}
 rrefp refpsrc vrefp 10
-crefp vrefp 0 100n
+crefp vrefp_esr 0 100n
+resr_refp vrefp vrefp_esr 0.05
 vrefnsrc refnsrc 0 {vrefn}
 rrefn refnsrc vrefn 10
-crefn vrefn 0 100n
+crefn vrefn_esr 0 100n
+resr_refn vrefn vrefn_esr 0.05
 ibiassrc 0 ibias dc 10u
 rbiassrc 0 ibias 10meg
 

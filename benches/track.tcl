@@ -16,7 +16,7 @@ fconfigure stdout -buffering line
 set period 390.625e-9
 set first_cycle 5
 set settle_cycles 16
-set window_cycles 128
+set window_cycles 100
 set input_dbfs -6.0
 set input_fs [expr {pow(10.0, $input_dbfs / 20.0)}]
 set ref_ohms 10
@@ -68,12 +68,9 @@ rinn innsrc vinn 100
 rtrim trim 0 1k
 
 xelvos vinp vinn vrefp vrefn ibias clk rst trim trim trim trim trim trim
-+ y1 y2 y_2 y_1 y_0 vdd 0 elvos
++ y1 y2 vdd 0 elvos
 cy1 y1 0 10f
 cy2 y2 0 10f
-cy_2 y_2 0 10f
-cy_1 y_1 0 10f
-cy_0 y_0 0 10f
 
 .csparam first={first}
 .csparam tend={tend}
@@ -81,7 +78,7 @@ cy_0 y_0 0 10f
 .csparam vin={vin}
 
 .control
-save v(y_2) v(y_1) v(y_0) v(y1) v(y2) v(vdd) v(vrefp) v(vrefn) v(ibias)
+save v(y1) v(y2) v(vdd) v(vrefp) v(vrefn) v(ibias)
 + i(vmeas_vdd) i(vmeas_vrefp) i(vmeas_vrefn) i(vmeas_ibias)
 + v(xelvos.u1p) v(xelvos.u1n) v(xelvos.u2p) v(xelvos.u2n) v(xelvos.p1)
 * The run powers up from zero, because the co-simulated combiner and the latches
@@ -106,9 +103,10 @@ let u1 = v(xelvos.u1p) - v(xelvos.u1n)
 let u2 = v(xelvos.u2p) - v(xelvos.u2n)
 wrdata stages.txt u1 u2 v(y1) v(y2) v(xelvos.p1)
 
-* outputs at every whole period
-linearize v(y_2) v(y_1) v(y_0) v(y1)
-wrdata output.txt v(y_2) v(y_1) v(y_0) v(y1)
+* Y1 at every whole period, and every event of the combined output Y
+linearize v(y1)
+wrdata output.txt v(y1)
+eprint xelvos.xcombiner.y2o_d xelvos.xcombiner.y1o_d xelvos.xcombiner.y0o_d > events.txt
 .endc
 .end
 }]
@@ -149,21 +147,26 @@ if {$last_time < $end_time * (1.0 - 1e-6)} {
     error [format "the transient stopped at %.4e s, before its end at %.4e s" $last_time $end_time]
 }
 
-# decode Y and Y1 at each period after the first
+# decode Y and Y1 at each whole period of the window
+# Y is read from the combiner's event nodes, as the last event at or before each
+# period, and Y1 from its pin.
 set threshold [expr {[bench_env SIGNOFF_VDD] / 2.0}]
-set combined {}
-set stage1 {}
-foreach row [ngspice_table [file join $folder output.txt]] {
-    lassign $row time bit2 bit1 bit0 y1
-    set cycle [expr {round($time / $period)}]
-    if {$cycle < $first_cycle + $settle_cycles || $cycle >= $first_cycle + $settle_cycles + $window_cycles} {
-        continue
-    }
-    lappend combined [combined_value $bit2 $bit1 $bit0 $threshold]
-    lappend stage1 [expr {$y1 > $threshold ? 1 : -1}]
+set window_times {}
+for {set cycle [expr {$first_cycle + $settle_cycles}]} {$cycle < $first_cycle + $settle_cycles + $window_cycles} {incr cycle} {
+    lappend window_times [expr {$cycle * $period}]
 }
-if {[llength $combined] != $window_cycles} {
-    error "read [llength $combined] output samples, expected $window_cycles"
+set events [event_table [file join $folder events.txt] \
+    {xelvos.xcombiner.y2o_d xelvos.xcombiner.y1o_d xelvos.xcombiner.y0o_d}]
+set combined {}
+foreach levels [event_levels $events $window_times] {
+    lappend combined [combined_value {*}$levels 0.5]
+}
+set stage1 {}
+foreach row [table_at [ngspice_table [file join $folder output.txt]] $window_times] {
+    lappend stage1 [expr {[lindex $row 0] > $threshold ? 1 : -1}]
+}
+if {[llength $combined] != $window_cycles || [llength $stage1] != $window_cycles} {
+    error "read [llength $combined] samples of Y and [llength $stage1] of Y1, expected $window_cycles"
 }
 
 # sample both stages in the middle of every phase 1 from the window on

@@ -75,15 +75,77 @@ the first offset samples, each at a different edge. Clocks squared from a sine,
 either by tanh or by a bench inverter, failed sooner, and so did smaller or
 absent bench decoupling.
 
-Cause: the kit's MOS models fail to converge at the very short steps that
-ngspice takes at some switching edges. Which edge fails moves with the
-mismatch draw, the corner and the solver settings.
+First fix: bench clocks have 2 ns edges, every transient runs with
+``abstol=1e-11``, and the command benches add ``cshunt=1e-15`` (1 fF on every
+node). A command bench's run that still stops this way is repeated with the
+trapezoidal method and then with a larger gmin, and its log says which. The
+tolerances are never loosened.
 
-Fix: bench clocks have 2 ns edges, every transient runs with ``abstol=1e-11``,
-and the command benches add ``cshunt=1e-15`` (1 fF on every node, well under
-the wire loads). A command bench's run that still stops this way is repeated
-with the trapezoidal method and then with a larger gmin, and its log says
-which. The tolerances are never loosened.
+The tracking run at fast still stopped at a CLK rising edge with every fallback.
+With the repaired circuits every tracking run stopped at such an edge, at slow
+and at fast with the gear method and again with the trapezoidal one, and the
+offset deck showed the same failure in about one run in ten at 70 °C, always 0 to
+0.9 ns after a CLK rising edge began, and always naming the supply node
+(``vdd_bench`` behind the ammeter, or ``vdd`` in the decks without one).
+
+One offset session (fast, seed 11) stopped at 1.27037 µs in batch and pipe runs
+alike, which made a repeatable case. Copies of the kit's model files with the
+gate current or the GIDL current switched off stopped at the same point. A
+10 nF decoupling capacitor, a supply with no ammeter, no ``cshunt``, or the
+trapezoidal method each ran through, so the failure hangs on the sequence of
+steps rather than on one device. A 20 fF wire load on the CLK pin and a larger
+clock input inverter (2 µm and 1 µm) had made it rarer, and a 1 TΩ shunt from
+every node (``rshunt``) ran three failing offset runs through, but stopped the
+``stab1`` operating points at typical and did not keep the tracking runs from
+stopping, so it was not kept.
+
+Cause: the bench's 100 nF decoupling capacitors were ideal. When a rejected step
+at an edge cuts the time step below about 1e-15 s, the companion conductance
+C/h of such a capacitor passes 1e8 S, and the rounding of the node voltage alone
+(3e-16 V) then moves the current at that node by more than its tolerance in each
+Newton iteration, so every smaller step fails as well.
+
+Fix: each decoupling capacitor of the benches carries the 50 mΩ series
+resistance of a real part, which bounds its conductance at 20 S. The failing
+offset session then runs through with the gear method and reads 0.142 mV and
+0.596 mV at codes 0 and 1, where the sign-off run before both changes read 0.142
+and 0.597 mV.
+
+The tracking runs still stopped, now with "cause unrecorded": at fast at
+28.4235 µs, at the phase-2 edge 5.5 ns after CLK fell, with the gear method in a
+run of 150 cycles and again in one of 86, and at slow at a CLK rising edge
+(43.0664 µs). ngspice then names no node because the step was cut by a backup to
+an event time rather than by a node that failed to converge, and the only
+event-driven parts are the combiner's bridges.
+
+Second cause: the combiner's dac_bridge drove three analog pins from its event
+outputs. With the same 86-cycle run at fast, a copy with the dac_bridge taken
+out ran through the edge where the run with it stopped, with the gear method
+and nothing else changed.
+
+Second fix: the combined output stays on the combiner's event nodes, and the
+tracking bench reads it with ``eprint`` (``event_table`` and ``event_levels`` in
+``tcl/ngspice.tcl``, with tests ``events_*``). With both fixes the tracking runs of
+126 cycles ran through with the gear method at typical, slow and fast
+(``signoff sim`` of ``track``; 0.001, 0.077 and 0.156 % FS).
+
+The plain settle and startup decks still stop now and then: with the new series
+resistance the startup deck stopped at slow at 0.77 µs, naming ``vdd_bench``,
+and at the crossings the settle deck at ff, 0 °C stopped at 0.78 µs and the
+startup deck at ff with wcs passives at 10.84 µs. Both decks now carry the
+command benches' ``cshunt=1e-15``, with which the three corners and the planted
+fault's runs went through; the crossing cases are on the pending list. Each of
+those stops went away with any small change (a 1 fF shunt, 4 ns clock edges,
+the former clock input inverter, the trapezoidal method), so what is left is a
+sensitivity of the kit's models to the step sequence at CLK edges, not yet
+traced to a node.
+
+The trapezoidal fallback is not sound for the offset: on the same sample at
+typical it read −0.012 mV where the gear method reads −0.265 mV (and −0.267 mV
+with ``reltol=1e-5``), so the offset bench has no fallback and a session that
+stops fails its sample. The tracking, loop-gain and linearity benches keep the
+fallbacks in ``tcl/ngspice.tcl``, which now keep each failed attempt's log and
+print where it stopped.
 
 Operating point with the co-simulation
 --------------------------------------
@@ -113,29 +175,132 @@ corner now reads ±0.41 V, the rest being the first phase's own drift.
 Summing nodes below VSS
 -----------------------
 
-On the largest step the summing nodes of the first integrator fall to
-−0.23 V at fast before ota1 responds, so the off NMOS switches at those nodes
-conduct.
+On the largest step the summing nodes of the first integrator fell to
+−0.23 V at fast before ota1 responded, so the off NMOS switches at those
+nodes conducted. Turning each reference switch on through one bias unit only
+raised the lowest point to −0.15 V at fast, −0.17 V at typical and −0.20 V at
+slow.
 
-Cause: the bottom plates of Cs1 move 0.8 V in about a nanosecond, and until the
+Cause: the bottom plates of Cs1 move 0.8 V in a few nanoseconds, and until the
 output slews the summing node follows them through the divider of Cs1 against
 Ci1 in series with the output load.
 
-Fix, in part: each reference switch turns on through one 2.5 µA bias unit, which
-raised the lowest point to −0.15 V at fast, −0.17 V at typical and −0.20 V at
-slow. The row ``summing_node_floor`` stays open on the pending list until half
-of Cs1 is switched about 25 ns after the other half.
+Fix: for the first part of phase 2 the two bottom plates of Cs1 are shorted
+together, so each side first moves to the input common mode and only then to
+its reference, in two half steps (``xmjn``, ``xmjp``, with the delay ``xcdly``).
+VCMI was raised from 0.3 V to 0.4 V, which ota1's PMOS input pair accepts at
+1.14 V with 0.21 V left across its tail at slow. The ``settle`` deck now reads
+the lowest of the summing nodes and the top plates: 0.122, 0.094 and 0.137 V at
+typical, slow and fast on the schematic, and 0.099 V at the slow-hot crossing.
+
+Leftover of reset in the first step
+-----------------------------------
+
+The ``settle`` deck's final values were ±0.41 V at slow where a·1.6 V = ±0.40 V
+was expected, with the error the same way on the step and its mirror.
+
+Cause: while RST was asserted the clock kept running, and every phase 2 still
+moved the DAC charge of both Cs1 sides onto the summing nodes. The narrow reset
+switches had not cleared the last of it when RST fell 20 ns into phase 1, so the
+integrator started each step from −11.3 mV in step 1 and +11.3 mV in its mirror.
+The input of both steps is mirrored too, which is why the error kept its sign
+against the step.
+
+Fix: the integrating phase of the DAC, the plate share and the trim array is
+``p2r``, phase 2 with RST low, so the integrator is held empty in reset. The
+deck releases RST 150 ns into phase 1, because the phase edges still kick the
+summing nodes a few millivolts and the reset switches need that time. The deck
+prints the coefficient error, 0.026 % at typical and 0.13 % at slow on the
+schematic, against 0.2 % in the row ``coefficient_integ1``.
+
+Gain of both OTAs over the swing
+--------------------------------
+
+At slow, ota1 fell from 70 dB at balance to 59.5 dB at ±0.3 V and 34.5 dB at
+±0.4 V differential output, because the boost amplifier's input held the
+folding node at 0.39 V.
+
+Fix: the boost input of ota1 is 4 µm wide, which puts the folding node at
+0.35 V at slow and 0.20 V at fast. ota1 then keeps 66.8 dB at ±0.3 V at slow in
+an open-loop sweep. A width of 8 µm held the folding node at 0.31 V at slow, but
+left 0.15 V at fast, where the sinks left saturation: one sample's offset moved
+by 2.66 mV from typical to fast, against 0.38 mV with 2 µm. The second stage's
+swing was narrowed instead, with Ci2 of five units (c = 0.8, ca = d = 0.2), so
+U2 stays within ±0.32 V.
+
+Boost ring in ota2
+------------------
+
+With an 8 µm boost input in ota2 as well, the ``settle`` runs took six times
+their time points, and the boost node of ota2 rang between 0.40 V and 0.77 V at
+about 300 MHz through every phase.
+
+Cause: ota2's folding node is small, so the larger boost input with a whole bias
+unit of current put the boost loop's two poles close together.
+
+Fix: ota2 keeps the 2 µm input and runs its boost amplifier from a quarter unit,
+which lowers the folding node as much and slows the boost loop.
+
+Extracted load of the first integrator
+--------------------------------------
+
+The first extraction of integ1 settled in 154.7 ns at slow, against 127.6 ns on
+the schematic, and slewing ended at 72.9 ns against 54.7 ns.
+
+Cause: each output carries about 0.27 pF extracted against the 40 fF wire-load
+estimate. About 80 fF of it is the Ci1 bottom plates to the substrate, which
+sit on the output by design.
+
+Fix: the bias units mirror 3 µA instead of 2.5 µA (ota1's tail 84 µA) and the
+reference delay capacitor is 50 fF, so the plate share lasts about 12 ns. The
+extracted integ1 then settles in 100.3, 131.3 and 93.4 ns at typical, slow and
+fast (``signoff run signoff/integ1.toml``).
 
 Offset drift at the fast corner
 -------------------------------
 
 In the sign-off run two of the 20 seeds read 0.50 mV and 0.73 mV after trim at
-the fast corner, where their residue at typical was −0.005 mV and 0.105 mV. The
-other corners stay within 0.42 mV.
+the fast corner, where their residue at typical was −0.005 mV and 0.105 mV. After
+the repairs of the first circuit one seed (11) still read 0.597 mV.
 
-Cause: not found yet. The code is held from typical, so whatever moves the
-offset between 27 °C and 70 °C moves it by up to 0.6 mV here, more than the
-0.25 mV that the plan allowed. The summing-node leakage of the largest steps is
-one candidate, since the offset bench's alternating DAC makes 0.2 V steps.
+Split by cause, seed 11 at code 0 (offset decks of two cycles, extracted integ1,
+gear method): −0.265 mV at typical; −0.220 mV with the fast process alone,
+−0.129 mV at 70 °C alone, −0.259 mV at 1.26 V alone, −0.265 mV with the bcs
+passives alone, and +0.142 mV with all four. Process and temperature move it
+together far more than apart, as a device near the edge of its region would.
+Copies of the kit's models with the gate current switched off gave the same
+figures, so it is not the input pair's gate leakage. With mismatch left only in
+one group of devices at a time (the kit's ``mm_ok=0`` on every other instance),
+the move from typical to fast was +0.03 mV for ota1's input pair, +0.02 mV for
+its sinks, +0.05 mV for its sources and tail, +0.05 mV for its cascodes and
+CMFB switches, and +0.23 mV for the two boost amplifiers, against about
++0.05 mV with no mismatch at all.
 
-Fix: none yet; ``offset_trimmed`` is on the pending list with these figures.
+Cause: each boost amplifier's input device sets its folding node at its own
+gate-source voltage, 0.21 V at fast, where the 3 µm-long sinks are close to
+leaving saturation. The pair's threshold mismatch then puts the two folding
+nodes at different voltages, and the sinks' output conductance, small at
+typical and large at fast, turns that into a current offset.
+
+Fix, third attempt: the boost input is 3 µm wide instead of 4 µm, which raises
+the folding node by about 15 mV at every corner (0.36 V at slow, 0.22 V at
+fast). Seed 11 then moves by 0.27 mV from typical to fast instead of 0.41 mV
+(2 µm halved it to 0.20 mV, but ``stab1`` at slow found no DC operating point
+with it), and ota1's gain at ±0.3 V at slow is 60.2 dB instead of 63.1 dB
+(``stab1`` at slow on the extraction with the narrower device). The layout has
+the 3 µm device.
+
+Result: over 20 seeds at fast (``signoff sim`` of ``offset``), seed 11 reads
+0.498 mV after trim and no other seed more than 0.30 mV; seeds 2 and 17 stopped
+with "timestep too small" in their typical search, before the offset bench got
+its restart with a smaller largest step. The price is at slow: the first
+stage's coefficient error there rose from 0.163 % to 0.217 %, over the 0.2 % of
+the project's row ``coefficient_integ1``, which goes on the pending list. The
+cancellation ratio that this allocation serves reads |k − 1| = 0.115 % in the
+tracking run at slow, against 0.5 %.
+
+A second finding: a session that falls back to the trapezoidal method reads the
+offset up to 0.25 mV wrong (see the note on time steps). In that sign-off run
+only seed 16 fell back, in its typical search at all three corners, which is why
+it found a step of 0.408 mV where the others read 0.44 mV and why its move to
+fast read 0.53 mV; with the gear method it moves by 0.13 mV.

@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn up, by reviewers who saw only
 the requirements and the plan. Each row below is a failing case that they showed,
 with the fix that the plan took and the run that covers it now. Rows R7 to R9 are
 cases from a second reading of the plan, checked against the first transistor
-circuits.
+circuits, and R10 to R15 come from the review of the first circuit that
+converted.
 
 .. list-table::
    :header-rows: 1
@@ -64,11 +65,11 @@ circuits.
        the OTA responds. They fell to −0.23 V at fast, so the off NMOS switches
        at those nodes leak signal charge, which no other row sees.
      - Can hide a loss of SNDR
-     - Open. The reference switches now turn on through a bias unit, which
-       lifts the lowest point by about 0.07 V; switching half of Cs1 about
-       25 ns later is the planned fix.
-     - ``settle.sum_min_v`` in the project's own row ``summing_node_floor``,
-       on the pending list with its figures.
+     - Closed. The two Cs1 bottom plates are shorted together for the first
+       12 ns of phase 2, so each moves in two half steps, and VCMI is 0.4 V.
+     - ``settle.sum_min_v`` (summing nodes and top plates) in the project's row
+       ``summing_node_floor``, extracted, at every corner and the crossings;
+       ``linearity.deviation_ppm`` at every corner.
    * - R8
      - A tester cannot see the first integrator's output, so a search that
        reads its drift cannot run on silicon.
@@ -87,3 +88,63 @@ circuits.
        sit at their operating levels. With the window moved 20 cycles later,
        the offset at typical read 0.029 mV against 0.026 mV.
      - ``offset`` bench, which releases reset and measures within six cycles.
+   * - R10
+     - The loop-gain bench found its probes by editing cell text, which the
+       flat, renumbered extraction of integ1 does not have.
+     - Breaks two binding rows once drawn
+     - The bench flattens both integrators and breaks the loop by net, at the
+       drains of the output cascodes and the gates of the CMFB sinks.
+     - ``stab1`` on the extracted integ1 at every corner; tests ``netlist_*``
+       (a flattened and a renumbered netlist, and missing or uneven devices).
+   * - R11
+     - At x = 0.5 exactly the first stage idles in a period-4 pattern, and the
+       tracking rows read 0.000 % FS with a dead second stage.
+     - Blinds the tracking rows
+     - The tracking run drives 10^(−6/20) FS, samples U1 and U2 in every
+       phase 1 and fits a, c, ca and d. The row ``cancellation_ratio`` holds
+       |k − 1| = |c·a/d − 1| within 0.5 %.
+     - ``track`` at every corner; tests ``coefficients_*`` (known
+       coefficients, k above and below one, spoiled and short records).
+   * - R12
+     - At slow, ota1 fell from 70 dB at balance to 59.5 dB at ±0.3 V and
+       34.6 dB at ±0.4 V, because the boost input held the folding node at
+       0.39 V.
+     - Loses the stretch row
+     - ota1's boost input is 3 µm, which puts the folding node at 0.36 V at
+       slow and 0.22 V at fast (4 µm gave more gain at slow but moved the
+       offset at fast; see the design notes). ota2's boost runs on a quarter
+       unit, and Ci2 has five units (c = 0.8, ca = d = 0.2), so U2 stays
+       within ±0.32 V.
+     - ``stab1`` and ``stab2`` print the gain at balance and at ±0.30 V and
+       ±0.32 V at every corner and crossing.
+   * - R13
+     - The first stage's step was 2.6 % too large at slow, the same way on the
+       step and its mirror.
+     - Leaks first-stage noise
+     - The DAC kept moving charge while RST was asserted, and the integrator
+       started each step from ±11 mV. The DAC, the plate share and the trim
+       array now switch in phase 2 only with RST low.
+     - ``settle.coef_error_pct`` in the project's row ``coefficient_integ1``
+       (0.2 %), extracted, at every corner.
+   * - R14
+     - The tracking run at fast stopped at a CLK edge with every fallback.
+     - Leaves ``tracking_corners`` without a figure
+     - The CLK pin carries its wire load and a larger input inverter, and the
+       bench's decoupling capacitors their series resistance. The combined
+       output stays on the combiner's event nodes, because its dac_bridge
+       stopped the tracking runs at phase-2 edges. The tracking runs at all
+       three corners now run through with the gear method; the settle and
+       startup decks still stop at some crossings (pending list).
+     - ``track`` at every corner in CI; the design note on time steps gives
+       the failing runs and the offset case that stopped every time.
+   * - R15
+     - The sign-off run took 60 to 80 minutes before extraction, mostly the 60
+       offset samples.
+     - CI time
+     - The offset search runs as one transient for each header, with the code
+       changed between windows of two cycles; it starts from the code that the
+       nominal step predicts, so a sample takes two to four windows at
+       typical, and the step of 0.44 mV is checked in every sample. The
+       tracking run averages 64 cycles instead of 128.
+     - ``offset.trim_step_mv`` and ``offset.repeat_mv``; tests ``trim_*``;
+       the README's CPU table.

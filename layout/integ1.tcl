@@ -348,7 +348,7 @@ proc pairs {type x gap specs} {
 array set ota {
     tail {168 2 28}     inpair {48 1 8}    src {84 2 14}      pcas {40.6 1 14}
     ncas {9.8 0.5 14}   sink {33.6 3 14}   cmsink {33.6 3 14}
-    bamp {4 0.5 1}      bcas {0.7 0.5 1}   bpcas {2.9 1 1}    bsrc {6 2 1}
+    bamp {3 0.5 1}      bcas {0.7 0.5 1}   bpcas {2.9 1 1}    bsrc {6 2 1}
     rtv {0.5 0.13 1}    rtc {0.5 0.13 1}   rbvn {0.5 0.13 1}  rbvp {1 0.13 1}
     rbon {0.5 0.13 1}   rbop {1 0.13 1}
     sense 11.49         refresh 14.08

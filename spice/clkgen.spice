@@ -3,9 +3,9 @@
 .subckt clkgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss
 
 * buffer the clock input
-* 1u/0.5u: squares up the bench's 1 ns edges with little crowbar
-xm1 clkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm2 clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* 2u/1u: squares up the bench's 2 ns edges and drives the next stage hard
+xm1 clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm2 clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm3 clkt clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm4 clkt clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 

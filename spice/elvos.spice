@@ -1,6 +1,8 @@
 * Elvos modulator
+* The combined output Y[2:0] is the combiner's event nodes xcombiner.y2o_d,
+* xcombiner.y1o_d and xcombiner.y0o_d in simulation, so it has no analog pins here.
 .subckt elvos vinp vinn vrefp vrefn ibias clk rst trim0 trim1 trim2 trim3 trim4 trim5
-+ y1 y2 y_2 y_1 y_0 vdd vss
++ y1 y2 vdd vss
 
 * clocks and bias
 xclkgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss clkgen
@@ -17,7 +19,7 @@ xinteg2 u1p u1n vrefp vrefn u2p u2n y1 y1b y2 y2b rst
 xcomp2 u2p u2n p2eb y2 y2b vdd vss comparator
 
 * noise-cancelling combiner, registered on p2 after both decisions
-xcombiner p2 rst y1 y2 y_2 y_1 y_0 vdd vss combiner
+xcombiner p2 rst y1 y2 vdd vss combiner
 
 * wire loads
 xwu1p u1p vss cparasitic c=30f

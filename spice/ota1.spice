@@ -35,10 +35,12 @@ xm_cmsinkn foldn cmfb vss vss sg13_lv_nmos w=33.6u l=3u ng=14 ad=6.384p as=7.104
 
 * cascode boost, p side
 * boost input: weak inversion, its gate-source voltage sets the folding node
-* 4u puts the folding node at 0.35 V at the slow corner, so the NMOS cascode stays
-* saturated at 0.45 V out, and keeps it at 0.2 V at the fast corner, where the sinks
-* leave saturation and the offset moves by millivolts a little below that
-xm_bampp boostp_mid foldp vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* 3u puts the folding node near 0.36 V at the slow corner and 0.22 V at the fast one.
+* At 4u (0.35 V and 0.21 V) the sinks came so near the edge of saturation at fast
+* that this pair's mismatch moved the offset from typical to fast by up to 0.4 mV in
+* one sample; 3u cuts that to 0.27 mV for 3 dB of gain at the slow corner's swing.
+* 2u halved it, but left stab1 at slow with no DC operating point.
+xm_bampp boostp_mid foldp vss vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 * NMOS cascode unit for the boost gain
 xm_bcasp boostp vcn boostp_mid vss sg13_lv_nmos w=0.7u l=0.5u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
 * PMOS cascode unit
@@ -48,7 +50,7 @@ xm_bsrcp boostp_top vbp vdd vdd sg13_lv_pmos w=6u l=2u ng=1 ad=2.04p as=2.04p pd
 
 * cascode boost, n side
 * boost input, mirror of m_bampp
-xm_bampn boostn_mid foldn vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm_bampn boostn_mid foldn vss vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 * NMOS cascode unit for the boost gain
 xm_bcasn boostn vcn boostn_mid vss sg13_lv_nmos w=0.7u l=0.5u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
 * PMOS cascode unit

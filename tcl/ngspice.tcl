@@ -11,6 +11,7 @@
 proc ngspice_run {deck} {
     set fallbacks [list {} {.option method=trap} {.option gmin=1e-10 itl4=50}]
     set original [read_text $deck]
+    set attempt 0
     foreach extra $fallbacks {
         if {$extra ne ""} {
             puts "  [file tail $deck]: timestep too small, rerun with '$extra'"
@@ -20,6 +21,12 @@ proc ngspice_run {deck} {
         if {![regexp -nocase {timestep too small} $text]} {
             ngspice_check $deck $text
             return $text
+        }
+        # keep the failed attempt's log, and say where it stopped
+        incr attempt
+        write_text "[file rootname $deck].failed$attempt.log" $text
+        if {[regexp -nocase {timestep too small; time = ([-+0-9.eE]+)} $text -> stopped]} {
+            puts "  [file tail $deck]: stopped at $stopped s"
         }
     }
     error "ngspice stopped with timestep too small on $deck with every fallback"
@@ -93,6 +100,78 @@ proc ngspice_table {path} {
         error "empty table at $path"
     }
     return $rows
+}
+
+# Read the table that ngspice's eprint writes for event-driven nodes.
+# Returns rows of {time state ...} in time order, one state a node, such as 0s or 1s.
+# The names must be the nodes that the table lists, in that order.
+proc event_table {path names} {
+    if {![file readable $path]} {
+        error "no event table at $path"
+    }
+    set lines [split [read_text $path] \n]
+    set at [lsearch -exact $lines "Time or Step"]
+    if {$at < 0} {
+        error "event table $path has no header"
+    }
+    set listed [lrange $lines [expr {$at + 1}] [expr {$at + [llength $names]}]]
+    foreach name $names found $listed {
+        if {[string tolower [string trim $found]] ne [string tolower $name]} {
+            error "event table $path lists '[string trim $found]' where '$name' was expected"
+        }
+    }
+    set rows {}
+    foreach line [lrange $lines [expr {$at + 1 + [llength $names]}] end] {
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {[string range $line 0 3] eq "****"} {
+            break
+        }
+        if {[llength $line] != [llength $names] + 1 || ![string is double -strict [lindex $line 0]]} {
+            error "unreadable event row '$line' in $path"
+        }
+        foreach state [lrange $line 1 end] {
+            if {![regexp {^[01U][srzu]$} $state]} {
+                error "unreadable state '$state' in $path"
+            }
+        }
+        if {[llength $rows] > 0 && [lindex $line 0] < [lindex $rows end 0]} {
+            error "event table $path goes back in time at [lindex $line 0]"
+        }
+        lappend rows $line
+    }
+    if {[llength $rows] == 0} {
+        error "empty event table at $path"
+    }
+    return $rows
+}
+
+# Logic levels (0 or 1) of the nodes of an event table at each of the given times,
+# taken from the last event at or before each time. An unknown level fails.
+proc event_levels {rows times} {
+    set result {}
+    set index -1
+    set count [llength $rows]
+    foreach time $times {
+        while {$index + 1 < $count && [lindex $rows [expr {$index + 1}] 0] <= $time} {
+            incr index
+        }
+        if {$index < 0} {
+            error [format "no event at or before %.4e s" $time]
+        }
+        set levels {}
+        foreach state [lrange [lindex $rows $index] 1 end] {
+            set level [string index $state 0]
+            if {$level eq "U"} {
+                error [format "an unknown level at %.4e s" $time]
+            }
+            lappend levels $level
+        }
+        lappend result $levels
+    }
+    return $result
 }
 
 # Read a text file whole.

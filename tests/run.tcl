@@ -182,6 +182,10 @@ proc run_case {fields folder} {
         table {
             return [ngspice_table [file join $folder [dict get $fields file]]]
         }
+        events {
+            set rows [event_table [file join $folder [dict get $fields file]] [dict get $fields names]]
+            return [join [event_levels $rows [dict get $fields times]]]
+        }
         coefficients {
             set record [cascade_record [dict get $fields cascade] [dict get $fields offsets_mv] \
                 [dict get $fields input] [dict get $fields full_scale] [dict get $fields samples]]
