@@ -243,8 +243,8 @@ proc with_session {name header script} {
 # Trim step in mV, averaged over at least eight codes from the first window (code 0).
 # A code that did not take effect mid-run reads as a step of zero. Neighbouring
 # codes are not enough: on seed 2 the step from 0 to -1, where every bit of the
-# array switches, read 0.29 mV against 0.44 mV on average, because each enabled
-# bit adds its own switch charge. When the search stayed within seven codes of 0,
+# array switches, read 0.29 mV against 0.44 mV on average (the cause of that
+# difference was not traced). When the search stayed within seven codes of 0,
 # one more window is measured eight codes away.
 proc trim_step {name} {
     global session step_limits_mv trim_step_span

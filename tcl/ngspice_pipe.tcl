@@ -1,9 +1,5 @@
 # ngspice in pipe mode
 
-# Option lines tried in turn when a session stops with "timestep too small",
-# the same ladder as ngspice_run. No tolerance is loosened.
-set pipe_fallbacks [list {} {.option method=trap} {.option gmin=1e-10 itl4=50}]
-
 # Start ngspice -p in the deck's folder and load the deck.
 # transient is the tran command that the first advance issues. Everything sent
 # and received is copied to a log beside the deck.
