@@ -137,7 +137,11 @@ write_text $deck [string map [list @DM_MARGIN@ [string map {@LOOP@ ""} $margin_l
 .include @ROOT@/benches/supplies.sp
 .param ph=1 dm_v=1 dm_i=0 cm_v=0 cm_i=0 swing_d=0
 .param on1={ph == 1 ? vdd : 0} on2={ph == 2 ? vdd : 0}
-.option method=gear reltol=1e-4
+* A 1 Tohm shunt on every node, 100 times the largest bench resistor, lets
+* Newton converge at slow with the output at its swing. Without it gmin and
+* source stepping failed on the extraction and the transient fallback put the
+* output at -0.20 V instead of +0.30 V.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * phases held
 vp1 p1 0 {on1}
