@@ -6,6 +6,11 @@ foreach library {ngspice ngspice_pipe sinc2 trim_search offset stability coeffic
 }
 set cases [file join $root tests cases]
 
+# checks of other areas, each as a proc named check_KIND
+foreach path [lsort [glob -nocomplain -directory [file join $root tests] checks_*.tcl]] {
+    source $path
+}
+
 # Read a case file into a dict of key and words.
 proc read_case {path} {
     set fields [dict create]
@@ -225,18 +230,24 @@ proc run_case {fields folder} {
             return -code $status $result
         }
         default {
-            error "unknown check '[dict get $fields check]'"
+            set kind [dict get $fields check]
+            if {[llength [info procs check_$kind]] == 1} {
+                return [check_$kind $fields $folder]
+            }
+            error "unknown check '$kind'"
         }
     }
 }
 
-# Compare a result with what the case expects.
-proc matches {result expected} {
+# Compare a result with what the case expects, within an absolute tolerance
+# where the case gives one.
+proc matches {result expected {within ""}} {
     if {[llength $result] != [llength $expected]} {
         return 0
     }
     foreach got $result want $expected {
-        if {![string is double -strict $got] || abs($got - $want) > 1e-6 * max(1.0, abs($want))} {
+        set tolerance [expr {$within eq "" ? 1e-6 * max(1.0, abs($want)) : $within}]
+        if {![string is double -strict $got] || abs($got - $want) > $tolerance} {
             return 0
         }
     }
@@ -245,6 +256,7 @@ proc matches {result expected} {
 
 set passed 0
 set failed 0
+set missed 0
 foreach path [lsort [glob -directory $cases *.case]] {
     set name [file rootname [file tail $path]]
     set fields [read_case $path]
@@ -254,16 +266,24 @@ foreach path [lsort [glob -directory $cases *.case]] {
         set ok $status
         set seen [expr {$status ? "error: $result" : $result}]
     } else {
-        set ok [expr {!$status && [matches $result $expected]}]
+        set within [expr {[dict exists $fields within] ? [dict get $fields within] : ""}]
+        set ok [expr {!$status && [matches $result $expected $within]}]
         set seen $result
     }
     if {$ok} {
         incr passed
         puts "pass $name"
+    } elseif {[dict exists $fields known_miss]} {
+        # A listed miss is printed with its reason and does not fail the run.
+        incr missed
+        puts "MISS $name: expected $expected, got $seen ([dict get $fields known_miss])"
     } else {
         incr failed
         puts "FAIL $name: expected $expected, got $seen"
     }
+}
+if {$missed > 0} {
+    puts "$missed listed misses"
 }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
