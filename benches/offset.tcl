@@ -56,12 +56,12 @@ proc header_supply {header} {
     return $vdd
 }
 
-# Write the deck of one session, with TRIM at code 0 and any fallback option.
-proc session_deck {header name extra} {
+# Write the deck of one session, with TRIM at code 0.
+proc session_deck {header name} {
     global folder netlist root period
     set deck [file join $folder $name.sp]
     write_text $deck [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
-        @PERIOD@ $period @EXTRA@ $extra] {* Elvos first-integrator offset, one transient
+        @PERIOD@ $period] {* Elvos first-integrator offset, one transient
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/integ2.spice
@@ -125,8 +125,6 @@ xinteg1 vinp vinn vrefp vrefn u1p u1n y1 y1b trim0 trim1 trim2 trim3 trim4 trim5
 xcomp1 u1p u1n p2eb q1 q1b vdd 0 comparator
 xinteg2 u1p u1n vrefp vrefn u2p u2n y1 y1b y2 y2b rst
 + vcmo vcmi vbp vcp vcn vbn p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 integ2
-
-@EXTRA@
 .end
 }]
     return $deck
@@ -150,7 +148,7 @@ proc session_start {name header max_step} {
     set session($name,measured) [dict create]
     set session($name,history) {}
     set stop [expr {[read_time $most_windows] + 10e-9}]
-    set channel [pipe_open [session_deck $header $name ""] "tran 1n $stop 0 $max_step"]
+    set channel [pipe_open [session_deck $header $name] "tran 1n $stop 0 $max_step"]
     set session($name,channel) $channel
 
     # Find the operating point by a transient alone. Source stepping can settle on
@@ -300,11 +298,11 @@ if {[read_text $typical] eq [read_text $header]} {
     }
 } else {
     # trim search at typical with the same seed
-    # The repeat of the chosen code is left to the typical corner's own sample of
-    # this seed, which runs the same search on the same header.
+    # The trim step and the repeat of the chosen code are left to the typical
+    # corner's own sample of this seed, which runs the same search on the same
+    # header, to save a window here.
     with_session typical $typical {
         lassign [trim_search [list window_offset typical]] code residue
-        trim_step typical
     }
 
     # offset at the corner, untrimmed and then with the code held

@@ -87,6 +87,7 @@ tran 0.2n $&tend 0 2n
 
 * find each step's start and final value
 let u1 = v(u1p) - v(u1n)
+wrdata settle_u1.txt u1 v(p2)
 let vid = abs(v(xinteg1.sump) - v(xinteg1.sumn))
 let w1a = t3 - 100n
 let w1b = t3 - 10n

@@ -86,6 +86,7 @@ write_text [file join $folder probed_cells.spice] [netlist_write $library $repla
 set margin_lines {  let t = ({$voltage_run}.tv*ti - 1)/({$voltage_run}.tv + ti + 2)
   let t_db = db(t)
   let t_deg = 180/pi*cph(t)
+  wrdata @LOOP@loop_ph{$phase}.txt t_db t_deg
   meas ac f_cross when t_db=0 cross=last
   meas ac ph_cross find t_deg at=f_cross
   let margin = 180 + ph_cross

@@ -37,6 +37,19 @@ capacitors' own average, a resistor of T/(2·C) to the output common mode
 shifted by VBN − VCMO. Both are above 1000 times the impedance of the
 capacitors at the crossovers, so the loop gain there is the circuit's own.
 
+With ota1's boost input at 3 µm, the clean-clone sign-off run of 2026-12-23
+found no operating point for ``stab1`` at slow on the extraction. The loop
+margins had converged, but the second step of the swing search failed gmin
+and source stepping, and the transient fallback put the output at −0.20 V
+where +0.30 V was asked. The bench refuses such a run, so both integ1 margin
+rows went unmeasured at slow.
+
+Fix: the loop-gain deck sets ``rshunt=1e12``, a 1 TΩ path from every node to
+ground, 100 times the largest bench resistor. Newton then converges at every
+step of the search. With the shunt, ``signoff sim`` of ``stab1`` at slow read
+87.06° and 82.79°, against 87.06° and 83.16° from the operating points that
+had converged without it, and 60.16 dB of ota1 gain at the swing.
+
 Simulator tolerance and offset
 ------------------------------
 

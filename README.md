@@ -30,9 +30,11 @@ event nodes there, and the bench reads it with ngspice's `eprint`.
 A figure at three corners is given as typical / slow / fast. "Extracted" means
 that the first integrator is its extracted layout (capacitance only) and the
 other blocks are schematics. The figures come from `signoff sim` of each bench
-on 2026-12-23 with the circuits of this commit, one ngspice thread a run (the
-offset and loop-gain rows from the sign-off run named below), and CI repeats
-every one of them.
+on 2026-12-23 and from the clean-clone sign-off run of that day (the offset,
+loop-gain and integ1 rows), with the circuits of this commit and one ngspice
+thread a run. In that sign-off run stab1 found no operating point at slow, so
+its slow figures come from `signoff sim` after the bench gained its 1 TΩ node
+shunt. CI repeats every one of them.
 
 | Row | Limit | Typical / slow / fast | Source | Bench | Status |
 |---|---|---|---|---|---|
@@ -42,22 +44,22 @@ every one of them.
 | Stage coefficients a, c, ca, d at typical | 0.25, 0.8, 0.2, 0.2 | 0.2498, 0.7993, 0.1999, 0.1999 | extracted | `track` | printed |
 | Power, all four pins | ≤ 360 µW (typical) | 296.3 / 281.8 / 310.6 µW | extracted | `track` | met |
 | Tracking with the reference impedance doubled (20 Ω) | (R5) | 0.0011 % FS, 0.7988 V at the pins | extracted | `make track-doubled` | printed |
-| Offset after trim, 20 seeds, worst | ≤ 0.5 mV | @OFF_AFTER@ | extracted | `offset` | @OFF_STATUS@ |
-| Offset before trim, 20 seeds, worst | reported | @OFF_BEFORE@ | extracted | `offset` | stretch, printed |
-| Trim step over eight codes, measured mid-run | 0.3 to 0.5 mV (bench check) | @OFF_STEP@ | extracted | `offset` | met |
+| Offset after trim, 20 seeds, worst | ≤ 0.5 mV | 0.222 / 0.264 / 0.498 mV | extracted | `offset` | open: 4 of 60 samples stop once |
+| Offset before trim, 20 seeds, worst | reported | 2.658 / 2.751 / 2.431 mV | extracted | `offset` | stretch, printed |
+| Trim step over eight codes, measured mid-run at typical | 0.3 to 0.5 mV (bench check) | 0.430 to 0.444 mV | extracted | `offset` | met |
 | Settling of integ1, largest step | ≤ 150 ns | 101.8 / 136.6 / 94.9 ns | extracted | `settle` | met |
 | End of slewing on that step | (R1) | 47.6 / 52.6 / 45.2 ns | extracted | `settle` | printed |
 | Lowest summing node or top plate (own row) | ≥ 0 V | 0.138 / 0.111 / 0.159 V | extracted | `settle` | met |
 | Stage-1 coefficient error (own row) | ≤ 0.2 % | 0.020 / 0.217 / 0.012 % | extracted | `settle` | open: missed at slow |
-| Phase margin of integ1, worse phase | ≥ 60° | @PM1@ | extracted | `stab1` | met |
-| CMFB phase margin of integ1 | ≥ 45° | @CM1@ | extracted | `stab1` | met |
-| ota1 gain at balance / at ±0.30 V | (R12) | @G1@ | extracted | `stab1` | printed |
-| Phase margin of integ2, worse phase | ≥ 60° | @PM2@ | schematic | `stab2` | met |
-| CMFB phase margin of integ2 | ≥ 45° | @CM2@ | schematic | `stab2` | met |
-| ota2 gain at balance / at ±0.32 V | ≥ 60 dB (R4, R12) | @G2@ | schematic | `stab2` | printed |
+| Phase margin of integ1, worse phase | ≥ 60° | 88.3 / 87.1 / 84.4° | extracted | `stab1` | met |
+| CMFB phase margin of integ1 | ≥ 45° | 86.5 / 82.8 / 89.1° | extracted | `stab1` | met |
+| ota1 gain at balance / at ±0.30 V | (R12) | 72.4 / 69.3 / 73.2 dB at balance, 68.9 / 60.2 / 70.8 dB at the swing | extracted | `stab1` | printed |
+| Phase margin of integ2, worse phase | ≥ 60° | 81.8 / 81.9 / 79.4° | schematic | `stab2` | met |
+| CMFB phase margin of integ2 | ≥ 45° | 80.0 / 84.0 / 77.4° | schematic | `stab2` | met |
+| ota2 gain at balance / at ±0.32 V | ≥ 60 dB (R4, R12) | 71.5 / 69.2 / 71.9 dB at balance, 67.3 / 62.0 / 69.0 dB at the swing | schematic | `stab2` | printed |
 | Start-up, cycles after the supply is up | ≤ 16 | 6 / 9 / 9 | extracted | `startup` | met |
 | Charge-transfer deviation from a line | reported, for the model | 1031 / 925 / 1197 ppm of FS, gain error −0.036 / −0.048 / −0.035 % | extracted | `linearity` | printed |
-| Extracted integ1 alone: settling (integ1 configuration) | ≤ 150 ns | @INTEG1@ | extracted | `settle` | @INTEG1_STATUS@ |
+| Extracted integ1 alone: settling (integ1 configuration) | ≤ 150 ns | 101.8 / 136.6 / 94.9 ns | extracted | `settle` | met, DRC and LVS clean |
 | Model SNDR, model agreement, logic, flow | | not built | | | open |
 
 The offset rows come from 20 mismatch samples at each corner, with the trim
@@ -70,24 +72,25 @@ ota1's boost amplifiers while the sinks sit near the edge of saturation at fast
 
 `make crossings` runs the shortest bench of each block, with integ1 extracted,
 at the crossings of the specification's ranges that CI does not run. The table
-holds that run of 2026-12-23, after the last circuit change.
+holds that run of 2026-12-23, after the last circuit change, with three benches
+run again as said below.
 
 | Crossing | Settling | Lowest summing node | Coefficient error | PM integ1 / CMFB | PM integ2 / CMFB | ota1 / ota2 gain at swing | Start-up |
 |---|---|---|---|---|---|---|---|
 | ss, 70 °C, 1.14 V | 123.8 ns | 0.056 V | 0.136 % | 90.7 / 86.5° | 82.2 / 84.9° | 56.7 / 54.0 dB | 7 cycles |
-| ff, 0 °C, 1.26 V | stopped at 0.78 µs | stopped | stopped | 85.3 / 88.3° | no DC operating point | 72.0 dB / none | 6 cycles |
+| ff, 0 °C, 1.26 V | 87.4 ns | 0.156 V | 0.005 % | 85.3 / 88.3° | 81.2 / 79.3° | 72.0 / 70.9 dB | 6 cycles |
 | ff, 70 °C, 1.14 V | 93.1 ns | 0.148 V | 0.121 % | 85.5 / 89.2° | 79.6 / 78.5° | 58.2 / 54.6 dB | 9 cycles |
 | ss with bcs passives | 117.7 ns | 0.101 V | 0.180 % | 86.4 / 82.8° | 80.9 / 84.9° | 60.2 / 62.0 dB | 7 cycles |
-| ff with wcs passives | 108.1 ns | 0.130 V | 0.014 % | 85.7 / 88.9° | 80.6 / 77.0° | 70.8 / 69.0 dB | stopped at 10.84 µs |
+| ff with wcs passives | 108.1 ns | 0.130 V | 0.014 % | 85.7 / 88.9° | 80.6 / 77.0° | 70.8 / 69.0 dB | 11 cycles |
 
-Three runs gave no figure. The settle deck at ff, 0 °C and 1.26 V and the
-startup deck at ff with wcs passives stopped with "timestep too small" just
-after a CLK rising edge, naming the supply node, and stab2 at ff, 0 °C found no
-DC operating point (its bench refuses the transient fallback). These are the
-simulator stops of the design note on time steps, not a block that stopped
-working: the same settle deck runs through with `cshunt=1e-15` added (87.4 ns,
-0.156 V, 0.005 %), with 4 ns clock edges, or with the former clock input
-inverter. They stay on the pending list. Every figure that the
+In that run three benches gave no figure. The settle deck at ff, 0 °C and
+1.26 V and the startup deck at ff with wcs passives stopped with "timestep too
+small" just after a CLK rising edge, naming the supply node, and stab2 at ff,
+0 °C found no DC operating point (its bench refuses the transient fallback).
+These were simulator stops, not a block that stopped working. The three were
+run again on 2026-12-23 with `signoff sim benches/crossings.toml` after the
+settle and startup decks gained `cshunt=1e-15` and the loop-gain deck its 1 TΩ
+node shunt, and the table holds those figures. Every figure that the
 crossings gave meets its row. At both hot crossings with 1.14 V the OTAs keep
 only 54 to 58 dB at the largest swing, because the PMOS cascodes run out of
 headroom at the high output; that is above the 52 dB that the binding SNDR row
