@@ -6,7 +6,7 @@ GDS := build/layout/integ1.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all build test track track-doubled settle crossings signoff layout layout-png clean
+.PHONY: all build model test track track-doubled settle crossings signoff layout layout-png clean
 
 all: build
 
@@ -17,7 +17,14 @@ $(RTL): rtl/elvos_combiner.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-# measurement code
+# real-number model
+model: build/model/elvos_model.vvp
+
+build/model/elvos_model.vvp: model/elvos_model.sv model/elvos_model_tb.sv
+	mkdir -p build/model
+	iverilog -g2012 -o $@ model/elvos_model.sv model/elvos_model_tb.sv
+
+# measurement code and the model
 test:
 	tclsh tests/run.tcl
 
