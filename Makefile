@@ -6,7 +6,7 @@ GDS := build/layout/integ1.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all build model test track track-doubled settle crossings signoff layout layout-png clean
+.PHONY: all build model model-sweep plots test track track-doubled settle crossings signoff layout layout-png clean
 
 all: build
 
@@ -23,6 +23,16 @@ model: build/model/elvos_model.vvp
 build/model/elvos_model.vvp: model/elvos_model.sv model/elvos_model_tb.sv
 	mkdir -p build/model
 	iverilog -g2012 -o $@ model/elvos_model.sv model/elvos_model_tb.sv
+
+# model SNDR against input level at the worst sample of the last sign-off run, outside CI
+model-sweep: model
+	tclsh benches/model_sweep.tcl build/signoff/elvos/spec/model build/model_sweep
+
+# datasheet curves from the last sign-off run and the sweep, at the slow corner
+SPEC := build/signoff/elvos/spec
+plots:
+	python3 doc/plots.py --stab $(SPEC)/stab1/slow --settle build/signoff/integ1/spec/settle/slow \
+		--spectrum build/model_sweep/spectrum.txt --sweep build/model_sweep/sndr_level.txt --out doc
 
 # measurement code and the model
 test:

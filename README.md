@@ -178,7 +178,7 @@ alone yet), so they are upper bounds of a run alone.
 | Run | Measured | Budget (R6) |
 |---|---|---|
 | One tracking run at slow, 126 cycles of the whole modulator | 21.8 min, with 7 other runs | 10 min |
-| One offset sample at fast, 14 cycles of integ1 with its loads in two transients | @CPU_OFFSET@ | 1 min |
+| One offset sample at slow or fast, a typical search and two windows at the corner, in two transients | 3.3 to 3.4 min (two samples at slow 398.6 s, at fast 412.1 s, one of each restarted once), with 4 to 6 other runs | 1 min |
 | The whole `.ci/run` on a clean clone | @CPU_CI@ | 30 min |
 
 The offset search runs as one transient for each header, changing the code
