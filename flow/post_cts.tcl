@@ -1,0 +1,10 @@
+# Timing repair after the clock tree
+
+# read the constraints again against the built tree
+set ::clock_tree_built 1
+read_sdc $::env(ELVOS_SDC)
+
+# repair setup and hold, then legalise
+repair_timing_helper
+detailed_placement
+check_placement -verbose
