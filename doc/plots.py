@@ -112,8 +112,8 @@ class Plot:
             text = format_tick(tick)
             lines.append(f"text {left - 8 - 7 * len(text)},{py + 4:.1f} '{text}'")
         lines.append(f"text {(left + right) / 2 - 3.3 * len(self.xlabel):.0f},{bottom + 36} '{self.xlabel}'")
-        lines.append(f"text 8,{top - 10} '{self.ylabel}'")
-        lines += ["font-size 14", f"text {left},{self.top + 20} '{self.title}'"]
+        lines.append(f"text 8,{top - 5} '{self.ylabel}'")
+        lines += ["font-size 14", f"text {left + 120},{self.top + 16} '{self.title}'"]
         legend_y = top + 16
         for index, (_, _, label) in enumerate(self.series):
             if not label:

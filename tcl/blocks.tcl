@@ -1,0 +1,909 @@
+# Block figures for the model
+
+# Collect the cap_cmim units and the extracted wire capacitors of a flat cell
+# that join each pair of nets, in either order. Groups map a name to its two
+# nets. A group with no unit fails, because its ratio would silently be zero.
+proc capacitor_groups {elements groups} {
+    set found [dict create]
+    dict for {name nets} $groups {
+        if {[llength $nets] != 2 || [lindex $nets 0] eq [lindex $nets 1]} {
+            error "capacitor group $name needs two different nets, not '$nets'"
+        }
+        dict set found $name [dict create units {} wires {}]
+    }
+    foreach tokens $elements {
+        set element [lindex $tokens 0]
+        switch -- [string index $element 0] {
+            x {
+                if {[netlist_model $tokens] ne "cap_cmim"} {
+                    continue
+                }
+                set kind units
+            }
+            c {
+                set kind wires
+            }
+            default {
+                continue
+            }
+        }
+        set nodes [lsort [netlist_nodes $tokens]]
+        dict for {name nets} $groups {
+            if {$nodes eq [lsort $nets]} {
+                set group [dict get $found $name]
+                dict lappend group $kind $element
+                dict set found $name $group
+            }
+        }
+    }
+    dict for {name group} $found {
+        if {[llength [dict get $group units]] == 0} {
+            error "no cap_cmim unit joins [dict get $groups $name] for $name"
+        }
+    }
+    return $found
+}
+
+# Return whether a word is a finite number.
+proc finite_number {value} {
+    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
+}
+
+# Return the ngspice vector that holds one capacitor's value in an instance.
+proc capacitor_vector {instance element} {
+    if {[string index $element 0] eq "x"} {
+        return "@c.$instance.$element.c1\[capacitance\]"
+    }
+    return "@c.$instance.$element\[capacitance\]"
+}
+
+# Read the capacitances that ngspice printed as "@c.PATH[capacitance] = value".
+proc capacitor_values {text} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(@c\.\S+\[capacitance\])\s*=\s*(\S+)\s*$} $line -> vector value]} {
+            if {![finite_number $value] || $value <= 0} {
+                error "capacitor $vector reads '$value'"
+            }
+            dict set values [string tolower $vector] $value
+        }
+    }
+    return $values
+}
+
+# Sum each group's capacitors from the printed values. Every capacitor of a
+# group must have been printed.
+proc capacitor_sums {instance groups values} {
+    set sums [dict create]
+    dict for {name group} $groups {
+        set total 0.0
+        foreach element [concat [dict get $group units] [dict get $group wires]] {
+            set vector [string tolower [capacitor_vector $instance $element]]
+            if {![dict exists $values $vector]} {
+                error "no value printed for $vector"
+            }
+            set total [expr {$total + [dict get $values $vector]}]
+        }
+        dict set sums $name $total
+    }
+    return $sums
+}
+
+# Stage coefficients from the summed capacitors of both sides, each the mean
+# of its two side ratios, and the sampling capacitors each side.
+proc stage_ratios {sums} {
+    foreach name {cs1 ci1 cs2 ca2 cd2 ci2} {
+        foreach side {p n} {
+            if {![dict exists $sums $name$side]} {
+                error "stage_ratios: no capacitance for $name$side"
+            }
+            set value [dict get $sums $name$side]
+            if {![string is double -strict $value] || $value <= 0} {
+                error "stage_ratios: $name$side is '$value'"
+            }
+            set c($name$side) $value
+        }
+    }
+    set ratios [dict create]
+    foreach {coefficient top bottom} {a cs1 ci1 c cs2 ci2 ca ca2 ci2 d cd2 ci2} {
+        dict set ratios $coefficient [expr {($c(${top}p) / $c(${bottom}p) + $c(${top}n) / $c(${bottom}n)) / 2}]
+    }
+    dict set ratios cs1_f [expr {($c(cs1p) + $c(cs1n)) / 2}]
+    dict set ratios cs2_f [expr {($c(cs2p) + $c(cs2n)) / 2}]
+    return $ratios
+}
+
+# Check that a list holds only finite numbers. Tcl reads nan and inf as
+# doubles, and ngspice prints them for a failed measurement.
+proc require_numbers {what values} {
+    if {[llength $values] == 0} {
+        error "$what: no values"
+    }
+    foreach value $values {
+        if {![finite_number $value]} {
+            error "$what: '$value' is not a number"
+        }
+    }
+}
+
+# Return the frequency of the last 0 dB crossing of a loop gain, interpolated
+# in log frequency. A loop that never crosses 0 dB fails.
+proc loop_crossover {frequencies gains_db} {
+    require_numbers loop_crossover $frequencies
+    require_numbers loop_crossover $gains_db
+    if {[llength $frequencies] != [llength $gains_db] || [llength $frequencies] < 2} {
+        error "loop_crossover: [llength $frequencies] frequencies for [llength $gains_db] gains"
+    }
+    set crossing ""
+    for {set i 1} {$i < [llength $frequencies]} {incr i} {
+        set f0 [lindex $frequencies $i-1]
+        set f1 [lindex $frequencies $i]
+        set g0 [lindex $gains_db $i-1]
+        set g1 [lindex $gains_db $i]
+        if {$f0 <= 0 || $f1 <= $f0} {
+            error "loop_crossover: frequencies must be positive and rising"
+        }
+        if {$g0 >= 0 && $g1 < 0} {
+            set fraction [expr {$g0 / ($g0 - $g1)}]
+            set crossing [expr {exp(log($f0) + $fraction * (log($f1) - log($f0)))}]
+        }
+    }
+    if {$crossing eq ""} {
+        error "loop_crossover: the loop gain never falls through 0 dB"
+    }
+    return $crossing
+}
+
+# Closed-loop time constant in ns of a loop that crosses over at a frequency in Hz.
+proc loop_time_constant {crossover_hz} {
+    require_numbers loop_time_constant [list $crossover_hz]
+    if {$crossover_hz <= 0} {
+        error "loop_time_constant: crossover $crossover_hz Hz"
+    }
+    return [expr {1e9 / (2 * acos(-1) * $crossover_hz)}]
+}
+
+# Differential slew rate in V/ns of an output pair whose amplifier steers a
+# current (A) fully into one side, with each output carrying its load (F).
+proc slew_rate {current load_f} {
+    require_numbers slew_rate [list $current $load_f]
+    if {$current <= 0} {
+        error "slew_rate: current of $current A"
+    }
+    if {$load_f <= 0} {
+        error "slew_rate: load of $load_f F"
+    }
+    return [expr {1e-9 * $current / $load_f}]
+}
+
+# Return the PMOS devices of a flat cell that join the amplifier's tail to VDD.
+proc tail_devices {elements amplifier} {
+    set found {}
+    foreach device [netlist_mos $elements] {
+        lassign $device index type drain gate source bulk
+        if {$type eq "p" && [lsort [list $drain $source]] eq [lsort [list ${amplifier}_tail vdd]]} {
+            set tokens [lindex $elements $index]
+            lappend found [list [lindex $tokens 0] [netlist_model $tokens]]
+        }
+    }
+    if {[llength $found] == 0} {
+        error "cannot find the tail devices of $amplifier"
+    }
+    return $found
+}
+
+# Sum the drain currents that ngspice printed as "@n.PATH[ids] = value" for
+# the given devices of an instance.
+proc tail_current {text instance devices} {
+    set printed [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(@n\.\S+\[ids\])\s*=\s*(\S+)\s*$} $line -> vector value]} {
+            dict set printed [string tolower $vector] $value
+        }
+    }
+    set total 0.0
+    foreach device $devices {
+        lassign $device element model
+        set vector [string tolower "@n.$instance.$element.n$model\[ids\]"]
+        if {![dict exists $printed $vector] || ![string is double -strict [dict get $printed $vector]]} {
+            error "no drain current printed for $vector"
+        }
+        set total [expr {$total + abs([dict get $printed $vector])}]
+    }
+    return $total
+}
+
+# Time in ns that a step of the given size takes to settle within a relative
+# band at a slew rate (V/ns) and closed-loop time constant (ns): slewing until
+# the error is the rate times tau, then a single pole.
+proc settling_time {step_v slew_v_per_ns tau_ns band} {
+    require_numbers settling_time [list $step_v $slew_v_per_ns $tau_ns $band]
+    set step [expr {abs($step_v)}]
+    set linear [expr {$slew_v_per_ns * $tau_ns}]
+    if {$step <= $linear} {
+        return [expr {$tau_ns * log(1.0 / $band)}]
+    }
+    return [expr {($step - $linear) / $slew_v_per_ns + $tau_ns * log($linear / ($band * $step))}]
+}
+
+# Split a noise sweep into flicker and white parts. The input-referred density
+# (V^2/Hz) is taken as white plus flicker/f: white is its mean above
+# white_from_hz, and flicker is f times the excess at the lowest frequency.
+# The output density less its flicker part, integrated by the trapezoid rule in
+# log frequency, is the variance that one sample a cycle holds (V^2).
+# Return the flicker coefficient (V^2), the white input density (V^2/Hz) and
+# the sampled variance (V^2).
+proc noise_split {frequencies input_v2 output_v2 white_from_hz} {
+    foreach list [list $frequencies $input_v2 $output_v2] {
+        require_numbers noise_split $list
+    }
+    set count [llength $frequencies]
+    if {[llength $input_v2] != $count || [llength $output_v2] != $count || $count < 10} {
+        error "noise_split: [llength $frequencies] frequencies, [llength $input_v2] input and [llength $output_v2] output densities"
+    }
+    set previous 0.0
+    foreach f $frequencies in $input_v2 out $output_v2 {
+        if {$f <= $previous || $in <= 0 || $out < 0} {
+            error "noise_split: frequencies must rise and densities be positive, not $f Hz, $in and $out"
+        }
+        set previous $f
+    }
+
+    # white level above the flicker corner
+    set total 0.0
+    set points 0
+    foreach f $frequencies in $input_v2 {
+        if {$f >= $white_from_hz && $f <= 10 * $white_from_hz} {
+            set total [expr {$total + $in}]
+            incr points
+        }
+    }
+    if {$points < 2} {
+        error "noise_split: fewer than two points between $white_from_hz and [expr {10 * $white_from_hz}] Hz"
+    }
+    set white [expr {$total / $points}]
+    set lowest [lindex $frequencies 0]
+    set flicker [expr {max(0.0, $lowest * ([lindex $input_v2 0] - $white))}]
+
+    # output without its flicker part
+    set variance 0.0
+    for {set i 0} {$i < $count} {incr i} {
+        set f [lindex $frequencies $i]
+        set in [lindex $input_v2 $i]
+        set out [lindex $output_v2 $i]
+        set part [expr {$out * max(0.0, 1.0 - $flicker / $f / $in)}]
+        if {$i > 0} {
+            set width [expr {$f - $last_f}]
+            set variance [expr {$variance + 0.5 * ($part + $last_part) * $width}]
+        }
+        set last_f $f
+        set last_part $part
+    }
+    return [list $flicker $white $variance]
+}
+
+# Fit the output steps of the first integrator against the level v = x - y in
+# full-scale units. The step is g*a*FS*(v + k2*v^2 + k3*v^3) plus an offset
+# and a leak in proportion to the output before the step, which finite gain
+# gives and the model already holds. Return k2, k3, the gain error in percent,
+# the leak and the largest residual in ppm of a*FS.
+proc transfer_fit {levels steps before full_scale coefficient} {
+    foreach list [list $levels $steps $before] {
+        require_numbers transfer_fit $list
+    }
+    require_numbers transfer_fit [list $full_scale $coefficient]
+    set count [llength $levels]
+    if {[llength $steps] != $count || [llength $before] != $count} {
+        error "transfer_fit: $count levels, [llength $steps] steps and [llength $before] outputs before"
+    }
+    if {[llength [lsort -unique -real $levels]] < 5} {
+        error "transfer_fit: need five or more distinct levels"
+    }
+    if {$count < 6} {
+        error "transfer_fit: need six or more steps for five unknowns, got $count"
+    }
+    if {$full_scale <= 0 || $coefficient <= 0} {
+        error "transfer_fit: full scale and coefficient must be positive"
+    }
+    set unit [expr {$coefficient * $full_scale}]
+    set ones {}
+    set squares {}
+    set cubes {}
+    foreach v $levels {
+        lappend ones 1.0
+        lappend squares [expr {$v * $v}]
+        lappend cubes [expr {$v * $v * $v}]
+    }
+    lassign [least_squares [list $ones $levels $squares $cubes $before] $steps] solution residuals
+    lassign $solution offset linear square cube leak
+    if {$linear <= 0} {
+        error "transfer_fit: the output does not rise with the level"
+    }
+    set worst 0.0
+    foreach residual $residuals {
+        set worst [expr {max($worst, abs($residual))}]
+    }
+    return [list [expr {$square / $linear}] [expr {$cube / $linear}] \
+        [expr {100.0 * ($linear / $unit - 1.0)}] $leak [expr {1e6 * $worst / $unit}]]
+}
+
+# Names and order of the model's parameters.
+proc model_parameter_names {} {
+    return {fs_v a c ca d
+        ota1_gain_db ota1_gain_swing_db ota1_swing_v
+        ota2_gain_db ota2_gain_swing_db ota2_swing_v
+        settle1_tau_ns settle1_slew_v_per_ns settle2_tau_ns settle2_slew_v_per_ns
+        phase_ns nonlin1_k2 nonlin1_k3 cs1_f cs2_f temp_c
+        noise1_v2 noise2_v2 flicker1_v2 flicker2_v2 comp1_offset_v comp2_offset_v}
+}
+
+# Check a parameter set: every name once, each a number, no other name.
+proc model_parameters_check {parameters} {
+    if {[catch {dict size $parameters}]} {
+        error "the parameters are not a list of names and values"
+    }
+    set names [model_parameter_names]
+    foreach name $names {
+        if {![dict exists $parameters $name]} {
+            error "parameter $name is missing"
+        }
+        if {![string is double -strict [dict get $parameters $name]]} {
+            error "parameter $name is '[dict get $parameters $name]', not a number"
+        }
+    }
+    dict for {name value} $parameters {
+        if {$name ni $names} {
+            error "unknown parameter $name"
+        }
+    }
+    return [dict size $parameters]
+}
+
+# Move the gates of an amplifier's input devices on one summing node to a new
+# net, so that a series source there refers noise to the amplifier's input.
+proc netlist_sense_inputs {elements amplifier summing gate} {
+    netlist_require_nets $elements [list $summing ${amplifier}_tail]
+    netlist_require_new $elements [list $gate] {}
+    set moved 0
+    foreach device [netlist_mos $elements] {
+        lassign $device index type drain device_gate source bulk
+        if {$device_gate eq $summing && "${amplifier}_tail" in [list $drain $source]} {
+            lset elements $index 2 $gate
+            incr moved
+        }
+    }
+    if {$moved == 0} {
+        error "cannot find the input devices on $summing"
+    }
+    return $elements
+}
+
+# Read a table that wrdata wrote with wr_vecnames, checking its column names.
+proc named_table {path names} {
+    if {![file readable $path]} {
+        error "no table at $path"
+    }
+    set lines [split [string trim [read_text $path]] \n]
+    set header [string tolower [join [lindex $lines 0]]]
+    if {$header ne [string tolower $names]} {
+        error "table $path has columns '$header', not '$names'"
+    }
+    set columns [lrepeat [llength $names] {}]
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != [llength $names]} {
+            error "table $path has a row of [llength $line] values: '$line'"
+        }
+        require_numbers "table $path" $line
+        for {set i 0} {$i < [llength $names]} {incr i} {
+            lset columns $i [concat [lindex $columns $i] [list [lindex $line $i]]]
+        }
+    }
+    if {[llength [lindex $columns 0]] < 2} {
+        error "table $path holds fewer than two rows"
+    }
+    return $columns
+}
+
+# Pick the figures that a run printed as "result NAME VALUE".
+proc result_figures {text} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^result (\w+) (\S+)$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "result $name reads '$value'"
+            }
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# largest differential output swing of each stage, in V
+set block_swing(1) 0.30
+set block_swing(2) 0.32
+
+# Write the probed integrators and the deck that holds both in phase 2: the
+# operating point with every capacitor and tail device, loop gain, noise and
+# gain at the swing. Return the deck, the capacitor groups and the tail devices.
+proc network_deck {header netlist folder root} {
+    set library [netlist_parse [read_text $netlist]]
+    set library [netlist_merge $library [netlist_parse [read_text [file join $root spice integ2.spice]]]]
+    set groups(integ1) [dict create cs1p {topp botp} cs1n {topn botn} ci1p {sump outp} ci1n {sumn outn}]
+    set groups(integ2) [dict create cs2p {topp botp} cs2n {topn botn} ca2p {topp bap} ca2n {topn ban} \
+        cd2p {topp bdp} cd2n {topn bdn} ci2p {sump outp} ci2n {sumn outn}]
+
+    set replacements {}
+    set found {}
+    set tails {}
+    foreach stage {1 2} refresh {300e-15 100e-15} {
+        set integ integ$stage
+        set flat [netlist_flatten $library $integ]
+        dict set found $integ [capacitor_groups $flat $groups($integ)]
+        dict set tails $integ [tail_devices $flat xota]
+        set flat [netlist_break_outputs $flat xota]
+        set flat [netlist_sense_inputs $flat xota sump sump_g]
+
+        # Hold the CMFB node at the refresh capacitors' average as
+        # benches/stab.tcl does. Each summing node sees 1 Gohm to an offset
+        # source at VCMI and 10 Gohm from its output, so the amplifier's own
+        # offset moves the output by only eleven times itself.
+        set ohms [format %.4g [expr {390.625e-9 / (2 * $refresh)}]]
+        set lines [string map [list @S@ $stage @OHMS@ $ohms] {vprobe_p outp outp_x dc 0 ac 0
+vprobe_n outn outn_x dc 0 ac 0 180
+iprobe_p 0 outp_x dc 0 ac 0
+iprobe_n 0 outn_x dc 0 ac 0 180
+vsense sump_g sump dc 0 ac 0
+vdc_offp offp vcmi dc 0
+vdc_offn vcmi offn dc 0
+rdc_sp sump offp 1e9
+rdc_sn sumn offn 1e9
+rdc_fp sump outp 1e10
+rdc_fn sumn outn 1e10
+bdc_shift cm_shift 0 v=(v(outp) + v(outn))/2 + v(vbn) - v(vcmo)
+rdc_cm cm_shift xota_cmfb @OHMS@}]
+        set names {}
+        foreach line [split $lines \n] {
+            lappend names [lindex $line 0]
+        }
+        netlist_require_new $flat {cm_shift offp offn} $names
+        netlist_require_nets $flat {sump sumn vcmi outp outn vbn vcmo xota_cmfb}
+        dict set replacements $integ [list $flat [split $lines \n]]
+    }
+    write_text [file join $folder model_cells.spice] [netlist_write $library $replacements]
+
+    # every capacitor of every group and every tail device, one print a line
+    set prints {}
+    foreach integ {integ1 integ2} {
+        foreach device [dict get $tails $integ] {
+            lassign $device element model
+            lappend prints "print @n.x$integ.$element.n$model\[ids\]"
+        }
+    }
+    foreach integ {integ1 integ2} {
+        dict for {name group} [dict get $found $integ] {
+            foreach element [concat [dict get $group units] [dict get $group wires]] {
+                lappend prints "print [capacitor_vector x$integ $element]"
+            }
+        }
+    }
+
+    # Inject current at both outputs at once, because in phase 2 no switch
+    # joins U1 to the second integrator. The current ratio alone stands for
+    # the loop gain, since each output's impedance far exceeds its load's near
+    # crossover.
+    set injection {}
+    foreach stage {1 2} output {u1 u2} {
+        append injection [string map [list @S@ $stage @U@ $output] {
+let vy@S@ = v(@U@p) - v(@U@n)
+let t@S@ = 2/(i(v.xinteg@S@.vprobe_n) - i(v.xinteg@S@.vprobe_p)) - 1
+let loop@S@_db = db(t@S@)
+let loop@S@_deg = 180/pi*cph(t@S@)
+let load@S@ = imag((i(v.xinteg@S@.vprobe_n) - i(v.xinteg@S@.vprobe_p))/vy@S@)/(2*pi*frequency)
+meas ac load@S@_f find load@S@ at=1e6
+echo "result load@S@_f $&load@S@_f"}]
+    }
+
+    # Each output moves by -20 times its offset source, from where the
+    # amplifier's offset put it. One correction follows if the first
+    # operating point misses the swing by more than 1 mV.
+    set swings {}
+    foreach {name sign} {pos 1 neg -1} {
+        set lines {}
+        foreach stage {1 2} output {u1 u2} {
+            set target [expr {$sign * $::block_swing($stage)}]
+            append lines [string map [list @S@ $stage @U@ $output @T@ $target] {
+let drive@S@ = ($start@S@ - (@T@))/20
+set drive@S@ = "$&drive@S@"
+alter v.xinteg@S@.vdc_offp dc=$drive@S@
+alter v.xinteg@S@.vdc_offn dc=$drive@S@}]
+        }
+        append lines "\nop"
+        foreach stage {1 2} output {u1 u2} {
+            set target [expr {$sign * $::block_swing($stage)}]
+            append lines [string map [list @S@ $stage @U@ $output @T@ $target] {
+let reached@S@ = v(@U@p) - v(@U@n)
+set missed@S@ = 0
+if abs(reached@S@ - (@T@)) > 1e-3
+  let drive@S@ = $drive@S@ + (reached@S@ - (@T@))/20
+  set drive@S@ = "$&drive@S@"
+  alter v.xinteg@S@.vdc_offp dc=$drive@S@
+  alter v.xinteg@S@.vdc_offn dc=$drive@S@
+  set missed@S@ = 1
+end}]
+        }
+        append lines {
+if $missed1 + $missed2 > 0
+  op
+end}
+        foreach stage {1 2} output {u1 u2} {
+            append lines [string map [list @S@ $stage @U@ $output @NAME@ $name] {
+let reached@S@ = v(@U@p) - v(@U@n)
+echo "result swing@S@_@NAME@_v $&reached@S@"}]
+        }
+        append lines {
+alter v.xinteg1.vprobe_p acmag=1
+alter v.xinteg1.vprobe_n acmag=1
+alter v.xinteg2.vprobe_p acmag=1
+alter v.xinteg2.vprobe_n acmag=1
+ac lin 1 10 10}
+        foreach stage {1 2} output {u1 u2} {
+            append lines [string map [list @S@ $stage @U@ $output @NAME@ $name] {
+let g@S@ = db((v(xinteg@S@.outp_x) - v(xinteg@S@.outn_x))/(v(xinteg@S@.sumn) - v(xinteg@S@.sump)))
+echo "result ota@S@_gain_@NAME@_db $&g@S@"}]
+        }
+        append lines {
+alter v.xinteg1.vprobe_p acmag=0
+alter v.xinteg1.vprobe_n acmag=0
+alter v.xinteg2.vprobe_p acmag=0
+alter v.xinteg2.vprobe_n acmag=0}
+        append swings $lines \n
+    }
+
+    set deck [file join $folder model_network.sp]
+    write_deck $deck [string map [list @HEADER@ $header @ROOT@ $root @PRINTS@ [join $prints \n] \
+        @INJECTION@ $injection @SWINGS@ $swings] {* Elvos integrators held in phase 2 for the model
+.include @HEADER@
+.include model_cells.spice
+.include @ROOT@/benches/supplies.sp
+* A 1 Tohm shunt on every node lets Newton converge at slow with an output at
+* its swing, as in benches/stab.tcl.
+.option method=gear reltol=1e-4 rshunt=1e12
+
+* phase 2 held
+vp1 p1 0 0
+vp1e p1e 0 0
+vp1b p1b 0 {vdd}
+vp1eb p1eb 0 {vdd}
+vp2 p2 0 {vdd}
+vp2e p2e 0 {vdd}
+vp2b p2b 0 0
+vp2eb p2eb 0 0
+
+* decisions held, reset off, trim 0, inputs at common mode
+vy1src y1src 0 {vdd}
+ry1 y1src y1 100
+vy1bsrc y1bsrc 0 0
+ry1b y1bsrc y1b 100
+vy2src y2src 0 {vdd}
+ry2 y2src q2 100
+vy2bsrc y2bsrc 0 0
+ry2b y2bsrc q2b 100
+vrst rst 0 0
+rtrim trim 0 1k
+vinpsrc inpsrc 0 {vcm}
+rinp inpsrc vinp 100
+vinnsrc innsrc 0 {vcm}
+rinn innsrc vinn 100
+
+* both integrators with their comparators
+xbias ibias vbp vcp vcn vbn vdd 0 bias
+xinteg1 vinp vinn vrefp vrefn u1p u1n y1 y1b trim trim trim trim trim trim rst
++ vcmo vcmi vbp vcp vcn vbn p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 integ1
+xcomp1 u1p u1n p2eb c1 c1b vdd 0 comparator
+xinteg2 u1p u1n vrefp vrefn u2p u2n y1 y1b q2 q2b rst
++ vcmo vcmi vbp vcp vcn vbn p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 integ2
+xcomp2 u2p u2n p2eb c2 c2b vdd 0 comparator
+
+.control
+set wr_singlescale
+set wr_vecnames
+rusage cputime
+
+* Sources and resistors are altered in place, and values that later
+* analyses need are kept in variables, because each analysis opens a plot of
+* its own.
+* reference at the pins, outputs near balance, every capacitor
+op
+let fs_pins = v(vrefp) - v(vrefn)
+echo "result fs_v $&fs_pins"
+let start1 = v(u1p) - v(u1n)
+let start2 = v(u2p) - v(u2n)
+set start1 = "$&start1"
+set start2 = "$&start2"
+echo "result balance1_v $&start1"
+echo "result balance2_v $&start2"
+@PRINTS@
+echo "cpu op"
+rusage cputime
+
+* amplifier gain at 10 Hz, with the voltage injected between amplifier and load
+alter v.xinteg1.vprobe_p acmag=1
+alter v.xinteg1.vprobe_n acmag=1
+alter v.xinteg2.vprobe_p acmag=1
+alter v.xinteg2.vprobe_n acmag=1
+ac lin 1 10 10
+let g1 = db((v(xinteg1.outp_x) - v(xinteg1.outn_x))/(v(xinteg1.sumn) - v(xinteg1.sump)))
+let g2 = db((v(xinteg2.outp_x) - v(xinteg2.outn_x))/(v(xinteg2.sumn) - v(xinteg2.sump)))
+echo "result ota1_gain_db $&g1"
+echo "result ota2_gain_db $&g2"
+alter v.xinteg1.vprobe_p acmag=0
+alter v.xinteg1.vprobe_n acmag=0
+alter v.xinteg2.vprobe_p acmag=0
+alter v.xinteg2.vprobe_n acmag=0
+
+* loop gain and output load
+alter i.xinteg1.iprobe_p acmag=1
+alter i.xinteg1.iprobe_n acmag=1
+alter i.xinteg2.iprobe_p acmag=1
+alter i.xinteg2.iprobe_n acmag=1
+ac dec 10 10 1g
+@INJECTION@
+wrdata model_loop.txt loop1_db loop1_deg loop2_db loop2_deg
+echo "cpu ac"
+rusage cputime
+
+* noise of each loop, referred to its input pair
+alter i.xinteg1.iprobe_p acmag=0
+alter i.xinteg1.iprobe_n acmag=0
+alter i.xinteg2.iprobe_p acmag=0
+alter i.xinteg2.iprobe_n acmag=0
+alter v.xinteg1.vsense acmag=1
+noise v(u1p,u1n) v.xinteg1.vsense dec 10 1 1g
+setplot previous
+wrdata model_noise1.txt inoise_spectrum onoise_spectrum
+alter v.xinteg1.vsense acmag=0
+alter v.xinteg2.vsense acmag=1
+noise v(u2p,u2n) v.xinteg2.vsense dec 10 1 1g
+setplot previous
+wrdata model_noise2.txt inoise_spectrum onoise_spectrum
+alter v.xinteg2.vsense acmag=0
+echo "cpu noise"
+rusage cputime
+
+* amplifier gain at both ends of the swing
+@SWINGS@
+echo "cpu swing"
+rusage cputime
+
+.endc
+.end
+}]
+    return [list $deck $found $tails]
+}
+
+# Write the deck that runs the clock generator for the length of its phases,
+# and checks first that the ladder's poly resistors make noise in .noise.
+proc clock_deck {header netlist folder root} {
+    set deck [file join $folder model_clock.sp]
+    write_deck $deck [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root] {* Elvos clock phases
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/spice/ladder.spice
+.include @ROOT@/benches/supplies.sp
+.param period=390.625n clock_delay=0
+.option method=gear reltol=1e-4 abstol=1e-11
+
+* clock, high in phase 1 from the start of each period, each phase loaded with
+* an estimated 200 fF of switch gates
+.include @ROOT@/benches/clock.sp
+xclkgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 clkgen
+cp1 p1 0 200f
+cp1b p1b 0 200f
+cp1e p1e 0 200f
+cp1eb p1eb 0 200f
+cp2 p2 0 200f
+cp2b p2b 0 200f
+cp2e p2e 0 200f
+cp2eb p2eb 0 200f
+
+* ladder alone, for the poly-resistor check
+vladder_p ladder_p 0 {vrefp}
+rladder_p ladder_p lvrefp 10
+vladder_n ladder_n 0 dc {vrefn} ac 1
+rladder_n ladder_n lvrefn 10
+xladder lvrefp lvrefn lvcmo lvcmi lvt5 lvt7 0 ladder
+.csparam half={vdd/2}
+.csparam from={period}
+
+.control
+noise v(lvcmo) vladder_n dec 1 1k 10k
+setplot previous
+let ladder = onoise_spectrum[0]
+echo "result ladder_noise_v $&ladder"
+echo "cpu ladder"
+rusage cputime
+save v(p2) v(p2e) v(p1)
+tran 1n 1.2u 0 2n
+meas tran p2_rise when v(p2)=half rise=1 from=$&from
+meas tran p2e_fall when v(p2e)=half fall=1 from=$&p2_rise
+meas tran p2_fall when v(p2)=half fall=1 from=$&p2_rise
+meas tran p1_rise when v(p1)=half rise=1 from=$&p2_rise
+let phase_s = p2e_fall - p2_rise
+let gap_s = p1_rise - p2_fall
+echo "result phase_s $&phase_s"
+echo "result gap_s $&gap_s"
+let reached = time[length(time)-1]
+echo "result reached_s $&reached"
+echo "cpu tran"
+rusage cputime
+.endc
+.end
+}]
+    return $deck
+}
+
+# Write a deck whose results and printed values go to a file of their own,
+# because the kit's model warnings on stderr can split lines of the log.
+proc write_deck {deck text} {
+    set results [file rootname [file tail $deck]]_results.txt
+    set text [regsub -all -line {^((?:echo "result|print @).*)$} $text "\\1 >> $results"]
+    file delete [file join [file dirname $deck] $results]
+    write_text $deck $text
+    return $deck
+}
+
+# Run a deck and return its results with the CPU time of each marked step.
+# A run whose operating point fell back to a transient run fails, because
+# the held phases leave nodes that such a run cannot settle.
+proc run_deck {deck} {
+    set log [ngspice_run $deck]
+    if {[string first "Transient op started" $log] >= 0} {
+        error "an operating point of $deck fell back to a transient run"
+    }
+    if {[regexp -nocase {\mklu\M} $log]} {
+        error "$deck ran with KLU, which breaks .noise"
+    }
+    set steps {}
+    set step ""
+    foreach line [split $log \n] {
+        if {[regexp {^cpu (\w+)$} $line -> step]} {
+            continue
+        }
+        if {$step ne "" && [regexp {elapsed time since last call \(seconds\) = (\S+)} $line -> seconds]} {
+            lappend steps $step $seconds
+            set step ""
+        }
+    }
+    set results [read_text "[file rootname $deck]_results.txt"]
+    return [list [result_figures $results] $steps $results]
+}
+
+# Print the CPU time of each step of a run.
+proc print_cpu {name steps} {
+    set total 0.0
+    foreach {step seconds} $steps {
+        puts [format "  %s: %s %.1f s CPU" $name $step $seconds]
+        set total [expr {$total + $seconds}]
+    }
+    return $total
+}
+
+# Simulate the blocks at the header's corner and sample and return the model's
+# parameters, printing each measurement on the way.
+proc block_parameters {header netlist folder root temperature supply} {
+    global block_swing
+
+    # integrators held in phase 2
+    lassign [network_deck $header $netlist $folder $root] deck groups tails
+    lassign [run_deck $deck] network steps log
+    set cpu_network [print_cpu network $steps]
+    set capacitors [capacitor_values $log]
+    set sums [dict merge [capacitor_sums xinteg1 [dict get $groups integ1] $capacitors] \
+        [capacitor_sums xinteg2 [dict get $groups integ2] $capacitors]]
+    dict for {name value} $sums {
+        puts [format "  %s: %.4f pF" $name [expr {1e12 * $value}]]
+    }
+    set parameters [stage_ratios $sums]
+    dict set parameters fs_v [ngspice_figure $network fs_v]
+    dict set parameters temp_c $temperature
+
+    # gain at balance and at the worse end of each stage's swing
+    foreach stage {1 2} {
+        dict set parameters ota${stage}_gain_db [ngspice_figure $network ota${stage}_gain_db]
+        foreach end {pos neg} sign {1 -1} {
+            set reached [ngspice_figure $network swing${stage}_${end}_v]
+            set target [expr {$sign * $block_swing($stage)}]
+            if {abs($reached - $target) > 2e-3} {
+                error "stage $stage reached $reached V, not its swing of $target V"
+            }
+            set gain($end) [ngspice_figure $network ota${stage}_gain_${end}_db]
+            puts [format "  ota%d: %.2f dB at %+.4f V" $stage $gain($end) $reached]
+        }
+        set worse [expr {$gain(pos) <= $gain(neg) ? "pos" : "neg"}]
+        dict set parameters ota${stage}_gain_swing_db $gain($worse)
+        dict set parameters ota${stage}_swing_v [expr {abs([ngspice_figure $network swing${stage}_${worse}_v])}]
+        puts [format "  ota%d: balance measured at %+.4f V" $stage [ngspice_figure $network balance${stage}_v]]
+    }
+
+    # Settling: tau from the phase-2 crossover, and slew from the tail current,
+    # which a fully steered input pair delivers into the load of each output.
+    lassign [named_table [file join $folder model_loop.txt] {frequency loop1_db loop1_deg loop2_db loop2_deg}] \
+        frequencies loop1_db loop1_deg loop2_db loop2_deg
+    foreach stage {1 2} {
+        set crossover [loop_crossover $frequencies [set loop${stage}_db]]
+        set load [ngspice_figure $network load${stage}_f]
+        set tail [tail_current $log xinteg$stage [dict get $tails integ$stage]]
+        dict set parameters settle${stage}_tau_ns [loop_time_constant $crossover]
+        dict set parameters settle${stage}_slew_v_per_ns [slew_rate $tail $load]
+        puts [format "  stage %d: crossover %.3f MHz, load %.3f pF each output, tail %.2f uA" \
+            $stage [expr {1e-6 * $crossover}] [expr {1e12 * $load}] [expr {1e6 * $tail}]]
+    }
+
+    # Noise, an estimate from .noise of the circuit held in phase 2. The output
+    # variance less flicker is one sample a cycle. The charge that stays on Ci is
+    # Ci times the output less the summing node, which is (1 - beta) of the
+    # output, so the variance is scaled by (1 - beta)^2 and referred to the
+    # stage's input through a (stage 1) or c (stage 2). Beta counts the drawn
+    # capacitors only, which leaves the estimate slightly low.
+    set inputs(1) [expr {[dict get $sums cs1p] + [dict get $sums cs1n]}]
+    set inputs(2) [expr {[dict get $sums cs2p] + [dict get $sums cs2n] + [dict get $sums ca2p] + [dict get $sums ca2n] \
+        + [dict get $sums cd2p] + [dict get $sums cd2n]}]
+    set integrating(1) [expr {[dict get $sums ci1p] + [dict get $sums ci1n]}]
+    set integrating(2) [expr {[dict get $sums ci2p] + [dict get $sums ci2n]}]
+    foreach stage {1 2} coefficient {a c} {
+        lassign [named_table [file join $folder model_noise$stage.txt] {frequency inoise_spectrum onoise_spectrum}] \
+            frequencies input output
+        set input_v2 {}
+        set output_v2 {}
+        foreach in $input out $output {
+            lappend input_v2 [expr {$in * $in}]
+            lappend output_v2 [expr {$out * $out}]
+        }
+        lassign [noise_split $frequencies $input_v2 $output_v2 300e3] flicker white variance
+        set ratio [dict get $parameters $coefficient]
+        set share [expr {$inputs($stage) / ($inputs($stage) + $integrating($stage))}]
+        dict set parameters noise${stage}_v2 [expr {$variance * $share * $share / ($ratio * $ratio)}]
+        puts [format "  stage %d: 1 - beta = %.4f" $stage $share]
+        dict set parameters flicker${stage}_v2 $flicker
+        puts [format "  ota%d: white %.3g V/sqrt(Hz) at its input, output %.4g V rms a sample" \
+            $stage [expr {sqrt($white)}] [expr {sqrt($variance)}]]
+    }
+
+    # clock phases
+    set started [clock milliseconds]
+    set deck [clock_deck $header $netlist $folder $root]
+    lassign [run_deck $deck] clock steps log
+    set cpu_clock [print_cpu clock $steps]
+    set stop 1.2e-6
+    if {[ngspice_figure $clock reached_s] < 0.999 * $stop} {
+        error "the clock run stopped at [ngspice_figure $clock reached_s] s"
+    }
+
+    # The ladder's noise at VCMO must be that of its two 40 kohm halves. A poly
+    # resistor without noise would leave the noise estimates short.
+    set kelvin [expr {$temperature + 273.15}]
+    set expected [expr {sqrt(4 * 1.380649e-23 * $kelvin * 20e3)}]
+    set ladder [ngspice_figure $clock ladder_noise_v]
+    puts [format "  ladder noise at VCMO: %.3g V/sqrt(Hz), %.3g from 20 kohm" $ladder $expected]
+    if {$ladder < 0.5 * $expected || $ladder > 2 * $expected} {
+        error "the poly-resistor ladder gives $ladder V/sqrt(Hz) at 1 kHz where its resistance gives $expected"
+    }
+
+    dict set parameters phase_ns [expr {1e9 * [ngspice_figure $clock phase_s]}]
+
+
+    # The comparators' offsets are left out: in the model, offsets of 5 mV on
+    # either comparator moved the SNDR by nothing measurable.
+    dict set parameters comp1_offset_v 0
+    dict set parameters comp2_offset_v 0
+    puts "  comp1_offset_v and comp2_offset_v are 0: the comparators are not simulated here"
+
+    # Stage-1 transfer nonlinearity. The transient that measures it costs several
+    # minutes at slow, so the model takes none here and says so.
+    dict set parameters nonlin1_k2 0
+    dict set parameters nonlin1_k3 0
+    puts "  nonlin1_k2 and nonlin1_k3 are 0: no transient of integ1 in this bench"
+    model_parameters_check $parameters
+    puts [format "  blocks: network %.1f s, clock %.1f s of CPU" $cpu_network $cpu_clock]
+    return $parameters
+}

@@ -1,0 +1,135 @@
+# Checks of the block figures for the model
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl blocks.tcl]
+
+# Group a case's netlist cell by its net pairs and return each group's unit
+# and wire counts, in the order of the case's groups.
+proc check_capacitor_groups {fields folder} {
+    set library [netlist_parse [read_text [file join $folder [dict get $fields file]]]]
+    set elements [netlist_flatten $library [dict get $fields cell]]
+    set groups [capacitor_groups $elements [dict get $fields groups]]
+    set counts {}
+    dict for {name group} $groups {
+        lappend counts [llength [dict get $group units]] [llength [dict get $group wires]]
+    }
+    return $counts
+}
+
+# Sum printed capacitances into groups and return a, c, ca, d, cs1_f and cs2_f.
+proc check_stage_ratios {fields folder} {
+    set groups [dict create]
+    set text {}
+    foreach {name values} [dict get $fields capacitors] {
+        set units {}
+        set index 0
+        foreach value $values {
+            incr index
+            lappend units x${name}_$index
+            append text "@c.xdut.x${name}_$index.c1\[capacitance\] = $value\n"
+        }
+        dict set groups $name [dict create units $units wires {}]
+    }
+    if {[dict exists $fields garble]} {
+        append text [join [dict get $fields garble]] \n
+    }
+    set sums [capacitor_sums xdut $groups [capacitor_values $text]]
+    set ratios [stage_ratios $sums]
+    return [list [dict get $ratios a] [dict get $ratios c] [dict get $ratios ca] [dict get $ratios d] \
+        [dict get $ratios cs1_f] [dict get $ratios cs2_f]]
+}
+
+# Crossover of a made-up loop gain, A0 over a pole, and its time constant in ns.
+proc check_crossover {fields folder} {
+    set gain [dict get $fields gain]
+    set pole [dict get $fields pole_hz]
+    set frequencies {}
+    set gains {}
+    for {set i 0} {$i <= 80} {incr i} {
+        set f [expr {10.0 * pow(10.0, $i / 10.0)}]
+        lappend frequencies $f
+        lappend gains [expr {20 * log10($gain / sqrt(1 + pow($f / $pole, 2)))}]
+    }
+    if {[dict exists $fields replace]} {
+        lassign [dict get $fields replace] index word
+        lset gains $index $word
+    }
+    set crossover [loop_crossover $frequencies $gains]
+    return [list [expr {1e-6 * $crossover}] [loop_time_constant $crossover]]
+}
+
+# Slew rate from a current and a load, in V/ns.
+proc check_slew {fields folder} {
+    return [slew_rate [dict get $fields current] [dict get $fields load_f]]
+}
+
+# Settling time of a step at a slew rate and time constant, in ns.
+proc check_settling {fields folder} {
+    return [settling_time [dict get $fields step_v] [dict get $fields slew] [dict get $fields tau_ns] [dict get $fields band]]
+}
+
+# Noise split of a made-up spectrum: white plus flicker/f at the input, and
+# the output shaped by 1/beta and a single pole.
+proc check_noise {fields folder} {
+    set white [dict get $fields white]
+    set flicker [dict get $fields flicker]
+    set beta [dict get $fields beta]
+    set pole [dict get $fields pole_hz]
+    set frequencies {}
+    set input {}
+    set output {}
+    for {set i 0} {$i <= 90} {incr i} {
+        set f [expr {pow(10.0, $i / 10.0)}]
+        set in [expr {$white + $flicker / $f}]
+        lappend frequencies $f
+        lappend input $in
+        lappend output [expr {$in / ($beta * $beta) / (1 + pow($f / $pole, 2))}]
+    }
+    if {[dict exists $fields replace]} {
+        lassign [dict get $fields replace] index word
+        lset input $index $word
+    }
+    return [noise_split $frequencies $input $output [dict get $fields white_from_hz]]
+}
+
+# Transfer fit of steps made from known k2, k3, gain, offset and leak.
+proc check_transfer {fields folder} {
+    lassign [dict get $fields truth] k2 k3 gain offset leak
+    set full_scale [dict get $fields full_scale]
+    set coefficient [dict get $fields coefficient]
+    set unit [expr {$coefficient * $full_scale}]
+    set u 0.0
+    set before {}
+    set steps {}
+    foreach v [dict get $fields levels] {
+        set step [expr {$offset + $gain * $unit * ($v + $k2 * $v * $v + $k3 * $v * $v * $v) + $leak * $u}]
+        lappend before $u
+        lappend steps $step
+        set u [expr {$u + $step}]
+    }
+    if {[dict exists $fields replace]} {
+        lassign [dict get $fields replace] index word
+        lset steps $index $word
+    }
+    return [lrange [transfer_fit [dict get $fields levels] $steps $before $full_scale $coefficient] 0 3]
+}
+
+# Check a parameter set read from a case file.
+proc check_parameters {fields folder} {
+    set parameters [dict create]
+    foreach line [split [read_text [file join $folder [dict get $fields file]]] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        dict set parameters {*}$line
+    }
+    return [model_parameters_check $parameters]
+}
+
+# Drain current of the tail devices found in a case's netlist, from printed values.
+proc check_tail {fields folder} {
+    set library [netlist_parse [read_text [file join $folder [dict get $fields file]]]]
+    set elements [netlist_flatten $library [dict get $fields cell]]
+    set devices [tail_devices $elements xota]
+    return [list [llength $devices] [tail_current [dict get $fields printed] xdut $devices]]
+}

@@ -110,7 +110,7 @@ On a fresh machine with the tools below, these two commands do the main work:
 | Command | What it does |
 |---|---|
 | `make track` | the main job: the whole modulator converting a −6 dBFS DC input at the typical corner, with the combined output's sinc² mean, the fitted stage coefficients and the power |
-| `make test` | the tests of the measurement code (sinc² mean, trim search, offset, coefficient fit, line fit, netlist editing, ngspice pipe) |
+| `make test` | the tests of the measurement code (sinc² mean, trim search, offset, coefficient fit, line fit, netlist editing, ngspice pipe, spectrum and SNDR) and of the real-number model against the textbook noise of second-order shaping |
 
 `.ci/run` installs what it uses, builds the combiner, draws the first
 integrator (`make layout`), runs `signoff run` on every configuration in
@@ -119,14 +119,18 @@ counts the passed and failed tests. Other targets are `make settle` (the
 settling deck at every corner), `make crossings` (the short benches at the
 crossings, figures in `build/signoff/crossings/spec/table.md`), `make
 layout-png` (the picture of the layout in `doc/`), `make track-doubled`
-(tracking with the reference impedance doubled) and `make signoff`.
+(tracking with the reference impedance doubled), `make model` (the real-number
+model in Icarus), `make model-sweep` (the model's SNDR against input level at
+the worst sample of the last sign-off run, outside CI), `make plots` (the
+datasheet's curves from the last sign-off run and the sweep) and `make signoff`.
 
 The tools are those of the machine: ngspice 45 with the XSPICE d_cosim model and
 Icarus Verilog 13 (its libvvp is what d_cosim loads), Magic 8.3, KLayout 0.30
-with its Python module, tclsh 8.6, GNU make, and the IHP SG13G2 kit under
-`$PDK_ROOT`. `.ci/run` installs `tcl` and `make` from Debian when they are
-missing, and stops when ngspice, Icarus Verilog, Magic, KLayout or signoff is
-not there.
+with its Python module, tclsh 8.6, GNU make, Yosys, OpenROAD and OpenSTA with
+the OpenROAD flow scripts under `$FLOW_HOME`, ImageMagick's `convert` for the
+curves, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs `tcl` and
+`make` from Debian when they are missing, and stops when any other of these
+tools or the flow's ihp-sg13g2 platform is not there.
 
 ## Ports
 
@@ -155,9 +159,39 @@ not there.
 | `spice/integ1.spice`, `spice/integ2.spice` | the two integrators with their switches, capacitors and reset |
 | `spice/elvos.spice` | the modulator |
 | `spice/combiner_cosim.spice` | the co-simulation wrapper of `rtl/elvos_combiner.sv` |
+| `rtl/elvos_combiner.sv` | the combiner, with the release of RST synchronised to its clock |
+| `model/` | the real-number model of the modulator (`elvos_model.sv`) and its testbench |
+| `logic/` | the combiner's bench around the model and its Icarus reset test (`bench.sh`) |
+| `flow/` | the combiner's run through the stock OpenROAD flow and OpenSTA at the slow and fast corners (`run.sh`) |
 | `layout/integ1.tcl` | the first integrator drawn in Magic: the Cs1 and Ci1 units in one common-centroid array inside a ring of dummies, the trim units in a common-centroid block of their own, ota1 with its pairs interdigitated, both halves mirrored |
 | `tcl/` | the sinc² mean, the trim search and the offset measurement, which a tester can run, and the fits and netlist editing of the benches |
 | `benches/` | the testbenches, one for each figure of the specification, and `crossings.toml` for `make crossings` |
+
+## Combiner logic
+
+The combiner forms Y = z⁻¹Y1 + (1 − z⁻¹)Y2 from the two bitstreams. In the
+modulator it is clocked by phase 2, so each rising edge registers the decisions
+made at the start of the same cycle. RST clears the held values and Y at once,
+also with the clock stopped. Its release passes through two flip-flops on the
+combiner's clock, so Y stays 0 for two rising edges after RST falls, the third
+edge gives Y2 alone and the fourth the full sum. The integrators are released by
+RST directly, so only the output is delayed, by two periods, well inside the 16
+cycles before the tracking window.
+
+| Command | What it does | Figures |
+|---|---|---|
+| `sh logic/bench.sh` | runs the combiner against the real-number model on sines, DC levels and resets with the clock running and stopped, then the Icarus reset test | failures, compared, reset_unknown, reset_wrong |
+| `sh flow/run.sh [folder]` | runs the combiner through the stock flow on the ihp-sg13g2 platform (default folder `build/flow`), then OpenSTA at the slow and fast corners, each with its own Liberty and a 5 % derate | violations, slack_slow_ns, slack_fast_ns |
+
+The combiner bench compares Y with the model's y a quarter period after every
+edge, and allows for the synchroniser's two edges after each reset. Any unknown
+bit counts as a failure. The flow counts the detailed router's DRC, the antenna
+check and the KLayout minimal deck's shape rules. The deck's density rules judge
+a whole chip and are left to the macro's fill. The kit's slow and fast Liberty
+corners (1.08 V at 125 °C and 1.32 V at −40 °C) are wider than the macro's
+range, and the parasitics come from the flow's nominal extraction. The port
+delays are assumptions about the analog core: Y1 and Y2 change 150 to 250 ns
+after the combiner's clock edge, and RST has a 20 ns bound of its own.
 
 ## Offset trim on a tester
 
