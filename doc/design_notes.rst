@@ -317,3 +317,29 @@ offset up to 0.25 mV wrong (see the note on time steps). In that sign-off run
 only seed 16 fell back, in its typical search at all three corners, which is why
 it found a step of 0.408 mV where the others read 0.44 mV and why its move to
 fast read 0.53 mV; with the gear method it moves by 0.13 mV.
+
+Model parameters from held phases
+---------------------------------
+
+The first model bench held both integrators in phase 2 with the loop-gain
+bench's 100 MΩ from each summing node. A sample's OTA offset then put ota2's
+output at −0.125 V where the bench meant balance, so the gain read at
+"balance" was that of a point a third of the way to the swing.
+
+Cause: 100 MΩ against the 10 GΩ feedback resistor gives the OTA's own offset
+a DC gain of 100.
+
+Fix: the model bench uses 1 GΩ to the offset source and 10 GΩ of feedback,
+prints the output level at which it reads the balance gain (17 to 70 mV at
+slow), and reaches each end of the swing from a predicted offset with one
+correction.
+
+A slew rate from operating points with the input overdriven failed, because
+the negative overdrive fell back to a transient operating point, which the
+bench refuses. The slew rate is now the tail current over the load of one
+output, read from the admittance at 1 MHz.
+
+The first noise estimate took the whole output noise of the held phase as
+sampled noise, and the model read 72.7 dB at slow. The noise that the next
+phase keeps on Ci is that output noise times (1 − β)², with β the feedback
+factor of the drawn capacitors, and the model then read 80.0 dB.

@@ -60,13 +60,54 @@ shunt. CI repeats every one of them.
 | Start-up, cycles after the supply is up | ≤ 16 | 6 / 9 / 9 | extracted | `startup` | met |
 | Charge-transfer deviation from a line | reported, for the model | 1031 / 925 / 1197 ppm of FS, gain error −0.036 / −0.048 / −0.035 % | extracted | `linearity` | printed |
 | Extracted integ1 alone: settling (integ1 configuration) | ≤ 150 ns | 101.8 / 136.6 / 94.9 ns | extracted | `settle` | met, DRC and LVS clean |
-| Model SNDR, model agreement, logic, flow | | not built | | | open |
+| Model SNDR at −6 dBFS over 10 kHz, 20 seeds, worst | ≥ 78 dB | slow: 80.02 and 80.70 dB on seeds 1 and 2 | model | `model` | met where run |
+| The same, stretch goal | ≥ 84 dB | slow: 80.02 dB | model | `model` | stretch, missed |
+| Model against transistors, weighted DC tracking | ≤ 0.5 % FS | @GAP@ | model and extracted | `track` | @GAP_STATUS@ |
+| Combiner against the model, mismatched outputs | 0 | 0 of 35898 | RTL and model | `logic` | met |
+| Unknown output bits after reset | 0 | 0 | RTL | `logic` | met |
+| Combiner through the stock flow: violations, slack at slow / fast | 0, ≥ 0 ns | 0, 0.323 / 0.106 ns | routed netlist | `flow` | met |
 
 The offset rows come from 20 mismatch samples at each corner, with the trim
 code found at typical for each sample and held. Between typical and fast the
 offset of a sample moves by up to about 0.3 mV, mostly through the mismatch of
 ota1's boost amplifiers while the sinks sit near the edge of saturation at fast
 (see the design notes), and a code leaves up to half a step of 0.44 mV.
+
+The model rows come from `signoff sim` of the model bench at slow on
+2026-12-23, two samples, and the logic and flow rows from `signoff sim` of
+those benches on the same day; CI runs every sample at every corner.
+
+### Model
+
+`model/elvos_model.sv` is a real-number model of the cascade in
+SystemVerilog, run in Icarus. Each cycle it updates both integrators with their
+coefficients, with the pole error of a DC gain that falls with the output level
+between its balance and swing values, the part of the step left unsettled by
+slewing and a single pole at the end of phase 2, kT/C noise of every sampling
+event, each OTA's thermal noise and a flicker noise built from seeded first-order
+sections a decade apart, and the combiner's equation. Every noise source has a
+seeded generator of its own.
+
+The model bench takes its parameters from block simulations of the same corner
+and mismatch sample: the capacitance of every Cs, Ci, Ca and Cd unit with the
+sample's mismatch (so a seed's ratios reach a, c, ca and d), the reference at
+the pins, each OTA's gain at balance and at its stage's swing, the phase-2 time
+constant from the loop's crossover and the slew rate from the tail current into
+the load, the noise from `.noise` of each integrator held in phase 2, and the
+length of phase 2 from the clock generator. The noise figures are estimates,
+because ngspice has no periodic noise analysis. The bench prints every
+parameter, writes them to `model.params` in its run folder and then prints the
+SNDR of a −6 dBFS sine at 2.93 kHz over 2¹⁶ samples. The charge-transfer
+nonlinearity and the comparators' offsets are not simulated and are set to zero,
+which the pending list holds.
+
+With ideal parameters the model reads 89.0 dB at −6 dBFS, against 88.2 dB from
+the textbook in-band noise of second-order shaping of a single-bit quantizer at
+OSR 128, and a first-stage coefficient off by 5 % adds the noise that
+(1 − k)²·σe²·π²/(3·OSR³) predicts within 1 dB. Both are cases of `make test`.
+`make model-sweep` sweeps the input level at the worst sample of a sign-off run.
+Its last run took the worse of the two samples at slow above and gave the
+curve in `doc/model_sndr_level.png`, 84.1 dB at −1 dBFS and 81.2 dB at 0 dBFS.
 
 ### Crossings
 
