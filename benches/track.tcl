@@ -1,9 +1,9 @@
 # Tracking of a -6 dBFS DC input by the whole modulator
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tcl ngspice.tcl]
-source [file join $root tcl sinc2.tcl]
-source [file join $root tcl coefficients.tcl]
+foreach library {ngspice sinc2 coefficients netlist blocks model} {
+    source [file join $root tcl $library.tcl]
+}
 
 set header [bench_env SIGNOFF_HEADER]
 set netlist [bench_env SIGNOFF_NETLIST]
@@ -90,6 +90,14 @@ let wstart = first + @SETTLE@*period
 let power = v(vdd)*i(vmeas_vdd) + v(vrefp)*i(vmeas_vrefp) + v(vrefn)*i(vmeas_vrefn) + v(ibias)*i(vmeas_ibias)
 let vref = v(vrefp) - v(vrefn)
 meas tran power_w avg power from=$&wstart to=$&tend
+let power_vdd = v(vdd)*i(vmeas_vdd)
+let power_vrefp = v(vrefp)*i(vmeas_vrefp)
+let power_vrefn = v(vrefn)*i(vmeas_vrefn)
+let power_ibias = v(ibias)*i(vmeas_ibias)
+meas tran power_vdd_w avg power_vdd from=$&wstart to=$&tend
+meas tran power_vrefp_w avg power_vrefp from=$&wstart to=$&tend
+meas tran power_vrefn_w avg power_vrefn from=$&wstart to=$&tend
+meas tran power_ibias_w avg power_ibias from=$&wstart to=$&tend
 meas tran vref_pins avg vref from=$&wstart to=$&tend
 meas tran iref_p avg i(vmeas_vrefp) from=$&wstart to=$&tend
 meas tran iref_n avg i(vmeas_vrefn) from=$&wstart to=$&tend
@@ -219,6 +227,9 @@ puts [format "mean_y = %.6f" $mean]
 puts [format "mean_y1 = %.6f" $mean_y1]
 puts [format "error_pct_fs = %.4f" [expr {100.0 * abs($mean - $input_fs)}]]
 puts [format "power_uw = %.2f" [expr {1e6 * [ngspice_figure $figures power_w]}]]
+foreach pin {vdd vrefp vrefn ibias} {
+    puts [format "power_%s_uw = %.3f" $pin [expr {1e6 * [ngspice_figure $figures power_${pin}_w]}]]
+}
 puts [format "vref_pins_v = %.6f" $vref_pins]
 puts [format "iref_p_ua = %.3f" [expr {1e6 * [ngspice_figure $figures iref_p]}]]
 puts [format "iref_n_ua = %.3f" [expr {1e6 * [ngspice_figure $figures iref_n]}]]
@@ -230,3 +241,15 @@ foreach name {k_error_pct residual1_mv residual2_mv step_offset1_mv step_offset2
     puts [format "%s = %.4f" $name [dict get $fit $name]]
 }
 puts [format "input_offset_mv = %.4f" [expr {[dict get $fit step_offset1_mv] / [dict get $fit a]}]]
+
+# the model at this corner, with parameters from its own block simulations
+# The model gets the same input in volts, and its mean is read in its own full
+# scale, which is the reference at the pins from the block simulations.
+set seed [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne "" ? $env(SIGNOFF_SEED) : 1}]
+set parameters [block_parameters $header $netlist $folder $root [bench_env SIGNOFF_TEMP] [bench_env SIGNOFF_VDD]]
+model_build $folder
+set model_input [expr {[ngspice_figure $figures vin_v] / [dict get $parameters fs_v]}]
+set options [dict create samples $window_cycles startup $settle_cycles dc_fs $model_input]
+set model_mean [sinc2_mean [dict get [model_run $folder $parameters $seed $options] y]]
+puts [format "model_mean_y = %.6f" $model_mean]
+puts [format "model_gap_pct_fs = %.4f" [expr {100.0 * abs($model_mean - $mean)}]]

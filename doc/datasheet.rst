@@ -313,7 +313,7 @@ writes to its report.
      - ``linearity``, signoff sim, 2026-12-23
    * - SNDR at −6 dBFS in 10 kHz, worst of 20 seeds
      - ≥ 78 dB
-     - slow: 80.02 and 80.70 dB on seeds 1 and 2
+     - seeds 1 and 2: 78.69 and 79.94 / 80.02 and 80.70 / 77.34 and 78.48 dB, missed at fast
      - model
      - ``model``, signoff sim, 2026-12-23
    * - The same SNDR, stretch goal
@@ -323,9 +323,9 @@ writes to its report.
      - ``model``, signoff sim, 2026-12-23
    * - Agreement of the model's weighted DC tracking with the transistors'
      - ≤ 0.5 % FS
-     - see the sign-off table
+     - typical: 0.0000 % FS
      - model against extracted
-     - ``track``, sign-off run not made yet
+     - ``track``, signoff sim, 2026-12-23
    * - Combiner bench around the model, mismatched outputs
      - 0
      - 0 of 35898 compared
@@ -352,8 +352,8 @@ writes to its report.
      - standard-cell layout
      - ``flow``, signoff sim, 2026-12-23
 
-Two rows with figures are not met, the input offset after trim and the
-first-stage coefficient error. Both are described under Rows not met.
+Three rows with figures are not met, the input offset after trim, the
+first-stage coefficient error and the model's SNDR at fast. Both are described under Rows not met.
 
 The shortest bench of each block was also run at the crossings of the ranges
 that the corners do not cover (ss at 70 °C and 1.14 V, ff at 0 °C and 1.26 V,
@@ -372,8 +372,9 @@ VREFN and IBIAS). It is the mean over the tracking run's averaging window while
 the macro converts a −6 dBFS DC input, with the first integrator extracted
 (``track``, clean-clone sign-off run of 2026-12-23). The tracking run prints the
 split by pin and the reference currents under the names below. The split by pin
-was added to the run after that sign-off run, so its figures are those of the
-typical run named in the table, and CI prints them at every corner.
+was added to the run after that sign-off run, and its figures come from
+``signoff sim`` of the tracking run at typical on 2026-12-23. CI prints them at
+every corner.
 
 .. list-table::
    :header-rows: 1
@@ -384,16 +385,16 @@ typical run named in the table, and CI prints them at every corner.
      - Typical / slow / fast
    * - VDD
      - ``power_vdd_uw``
-     - see the sign-off table
+     - 278.1 µW at typical
    * - VREFP
      - ``power_vrefp_uw``
-     - see the sign-off table
+     - 13.42 µW at typical
    * - VREFN
      - ``power_vrefn_uw``
-     - see the sign-off table
+     - −2.99 µW at typical
    * - IBIAS
      - ``power_ibias_uw``
-     - see the sign-off table
+     - 7.76 µW at typical
    * - Total
      - ``power_uw``
      - 296.3 / 281.8 / 310.6 µW
@@ -556,6 +557,11 @@ the reasons given there.
      - ota1's boost input was narrowed from 4 µm to 3 µm to hold the offset at
        fast, and the error at slow rose from 0.163 %. The cancellation ratio
        that this row serves reads \|k − 1\| = 0.115 % at slow, against 0.5 %.
+   * - SNDR of the model
+     - 77.34 dB at fast, seed 1, against 78 dB
+     - First attempt. The noise estimated from ``.noise`` of the held phase
+       doubles from slow to fast, more than kT does, so the bench's own bias
+       network is suspected and not traced yet.
    * - Stretch SNDR of the model
      - 80.02 dB at slow, seed 1, against 84 dB
      - The in-band noise estimated from ``.noise`` is above the noise budget's

@@ -60,9 +60,9 @@ shunt. CI repeats every one of them.
 | Start-up, cycles after the supply is up | ≤ 16 | 6 / 9 / 9 | extracted | `startup` | met |
 | Charge-transfer deviation from a line | reported, for the model | 1031 / 925 / 1197 ppm of FS, gain error −0.036 / −0.048 / −0.035 % | extracted | `linearity` | printed |
 | Extracted integ1 alone: settling (integ1 configuration) | ≤ 150 ns | 101.8 / 136.6 / 94.9 ns | extracted | `settle` | met, DRC and LVS clean |
-| Model SNDR at −6 dBFS over 10 kHz, 20 seeds, worst | ≥ 78 dB | slow: 80.02 and 80.70 dB on seeds 1 and 2 | model | `model` | met where run |
+| Model SNDR at −6 dBFS over 10 kHz, 20 seeds, worst | ≥ 78 dB | seeds 1 and 2: 78.69, 79.94 / 80.02, 80.70 / 77.34, 78.48 dB | model | `model` | open: missed at fast |
 | The same, stretch goal | ≥ 84 dB | slow: 80.02 dB | model | `model` | stretch, missed |
-| Model against transistors, weighted DC tracking | ≤ 0.5 % FS | @GAP@ | model and extracted | `track` | @GAP_STATUS@ |
+| Model against transistors, weighted DC tracking | ≤ 0.5 % FS | typical: 0.0000 % FS (both sinc² means 0.501176) | model and extracted | `track` | met where run |
 | Combiner against the model, mismatched outputs | 0 | 0 of 35898 | RTL and model | `logic` | met |
 | Unknown output bits after reset | 0 | 0 | RTL | `logic` | met |
 | Combiner through the stock flow: violations, slack at slow / fast | 0, ≥ 0 ns | 0, 0.323 / 0.106 ns | routed netlist | `flow` | met |
@@ -73,8 +73,9 @@ offset of a sample moves by up to about 0.3 mV, mostly through the mismatch of
 ota1's boost amplifiers while the sinks sit near the edge of saturation at fast
 (see the design notes), and a code leaves up to half a step of 0.44 mV.
 
-The model rows come from `signoff sim` of the model bench at slow on
-2026-12-23, two samples, and the logic and flow rows from `signoff sim` of
+The model rows come from `signoff sim` of the model bench at each corner on
+2026-12-23, two samples each, and the agreement from `signoff sim` of the tracking
+run at typical on that day, and the logic and flow rows from `signoff sim` of
 those benches on the same day; CI runs every sample at every corner.
 
 ### Model
@@ -254,7 +255,7 @@ alone yet), so they are upper bounds of a run alone.
 |---|---|---|
 | One tracking run at slow, 126 cycles of the whole modulator | 21.8 min, with 7 other runs | 10 min |
 | One offset sample at slow or fast, a typical search and two windows at the corner, in two transients | 3.3 to 3.4 min (two samples at slow 398.6 s, at fast 412.1 s, one of each restarted once), with 4 to 6 other runs | 1 min |
-| The whole `.ci/run` on a clean clone | @CPU_CI@ | 30 min |
+| The whole `.ci/run` on a clean clone | 51.8 min wall on 8 cores, in the CI of the last landing, before the model, logic and flow benches were added | 30 min |
 
 The offset search runs as one transient for each header, changing the code
 between windows of two cycles, and starts from the code that the nominal step
