@@ -313,9 +313,9 @@ writes to its report.
      - ``linearity``, signoff sim, 2026-12-23
    * - SNDR at −6 dBFS in 10 kHz, worst of 20 seeds
      - ≥ 78 dB
-     - seeds 1 and 2: 78.69 and 79.94 / 80.02 and 80.70 / 77.34 and 78.48 dB, missed at fast
+     - 77.36 / 78.53 / 76.05 dB, missed at typical and fast
      - model
-     - ``model``, signoff sim, 2026-12-23
+     - ``model``, clean-clone sign-off run of 2026-12-23
    * - The same SNDR, stretch goal
      - ≥ 84 dB, gates nothing
      - slow: 80.02 dB, missed
@@ -558,8 +558,8 @@ the reasons given there.
        fast, and the error at slow rose from 0.163 %. The cancellation ratio
        that this row serves reads \|k − 1\| = 0.115 % at slow, against 0.5 %.
    * - SNDR of the model
-     - 77.34 dB at fast, seed 1, against 78 dB
-     - First attempt. The noise estimated from ``.noise`` of the held phase
+     - 76.05 dB at fast, 77.36 dB at typical, against 78 dB
+     - First attempt. Three of 60 samples stopped on an operating point. The noise estimated from ``.noise`` of the held phase
        doubles from slow to fast, more than kT does, so the bench's own bias
        network is suspected and not traced yet.
    * - Stretch SNDR of the model

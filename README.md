@@ -60,7 +60,7 @@ shunt. CI repeats every one of them.
 | Start-up, cycles after the supply is up | ≤ 16 | 6 / 9 / 9 | extracted | `startup` | met |
 | Charge-transfer deviation from a line | reported, for the model | 1031 / 925 / 1197 ppm of FS, gain error −0.036 / −0.048 / −0.035 % | extracted | `linearity` | printed |
 | Extracted integ1 alone: settling (integ1 configuration) | ≤ 150 ns | 101.8 / 136.6 / 94.9 ns | extracted | `settle` | met, DRC and LVS clean |
-| Model SNDR at −6 dBFS over 10 kHz, 20 seeds, worst | ≥ 78 dB | seeds 1 and 2: 78.69, 79.94 / 80.02, 80.70 / 77.34, 78.48 dB | model | `model` | open: missed at fast |
+| Model SNDR at −6 dBFS over 10 kHz, 20 seeds, worst | ≥ 78 dB | 77.36 / 78.53 / 76.05 dB (3 of 60 samples stopped) | model | `model` | open: missed |
 | The same, stretch goal | ≥ 84 dB | slow: 80.02 dB | model | `model` | stretch, missed |
 | Model against transistors, weighted DC tracking | ≤ 0.5 % FS | typical: 0.0000 % FS (both sinc² means 0.501176) | model and extracted | `track` | met where run |
 | Combiner against the model, mismatched outputs | 0 | 0 of 35898 | RTL and model | `logic` | met |
@@ -73,8 +73,9 @@ offset of a sample moves by up to about 0.3 mV, mostly through the mismatch of
 ota1's boost amplifiers while the sinks sit near the edge of saturation at fast
 (see the design notes), and a code leaves up to half a step of 0.44 mV.
 
-The model rows come from `signoff sim` of the model bench at each corner on
-2026-12-23, two samples each, and the agreement from `signoff sim` of the tracking
+The model SNDR comes from the clean-clone sign-off run of 2026-12-23 (20 samples
+a corner); the stretch row and the curves from `signoff sim` of two samples at
+slow on that day, and the agreement from `signoff sim` of the tracking
 run at typical on that day, and the logic and flow rows from `signoff sim` of
 those benches on the same day; CI runs every sample at every corner.
 
