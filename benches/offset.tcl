@@ -22,9 +22,13 @@ fconfigure stdout -buffering line
 # Every measurement on one header runs in one transient, window after window from
 # a single reset. Windows are an even number of cycles because the DAC alternates.
 # Two cycles repeat within 0.005 mV, ten times finer than the trim needs.
+# One cycle of settling after reset: on seeds 1 and 2 at slow, against two
+# cycles, the first window read up to 0.014 mV higher, every later window
+# agreed within 0.008 mV and the trimmed offset within 0.0012 mV, and a
+# session took 12 to 15 % fewer time points.
 set coefficient 0.25
 set period 390.625e-9
-set settle_cycles 2
+set settle_cycles 1
 set window_cycles 2
 set most_windows 12
 set step_limits_mv {0.3 0.5}

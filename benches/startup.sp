@@ -14,7 +14,9 @@
 .include ../spice/integ1.spice
 .include ../spice/integ2.spice
 .param vdd=1.2 vrefp=1.0 vrefn=0.2 vcm=0.6
-.param period=390.625n ramp=1u cycles=40 tend={cycles*period}
+* 28 cycles: 3 of supply ramp, the 16 that the limit allows, the 4 that the
+* final value averages, and 5 to spare
+.param period=390.625n ramp=1u cycles=28 tend={cycles*period}
 * 1 fF on every node, as in the command benches, so that no node is left with none
 .option method=gear reltol=1e-4 abstol=1e-11 cshunt=1e-15
 

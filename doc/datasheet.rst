@@ -313,12 +313,12 @@ writes to its report.
      - ``linearity``, signoff sim, 2026-12-23
    * - SNDR at −6 dBFS in 10 kHz, worst of 20 seeds
      - ≥ 78 dB
-     - 77.36 / 78.53 / 76.05 dB, missed at typical and fast
+     - 80.79 / 80.69 / 80.16 dB
      - model
-     - ``model``, clean-clone sign-off run of 2026-12-23
+     - ``model``, signoff sim, 2026-12-23
    * - The same SNDR, stretch goal
      - ≥ 84 dB, gates nothing
-     - slow: 80.02 dB, missed
+     - 80.79 / 80.69 / 80.16 dB, missed
      - model
      - ``model``, signoff sim, 2026-12-23
    * - Agreement of the model's weighted DC tracking with the transistors'
@@ -352,8 +352,8 @@ writes to its report.
      - standard-cell layout
      - ``flow``, signoff sim, 2026-12-23
 
-Three rows with figures are not met, the input offset after trim, the
-first-stage coefficient error and the model's SNDR at fast. Both are described under Rows not met.
+Two rows with figures are not met, the input offset after trim and the
+first-stage coefficient error. Both are described under Rows not met.
 
 The shortest bench of each block was also run at the crossings of the ranges
 that the corners do not cover (ss at 70 °C and 1.14 V, ff at 0 °C and 1.26 V,
@@ -501,19 +501,21 @@ Curves
 
 ``make plots`` calls ``python3 doc/plots.py`` with the outputs of the last
 sign-off run (slow corner) and of ``make model-sweep``. The curves below were
-drawn from ``signoff sim`` runs of 2026-12-23 at the slow corner: stab1 and
-settle of the extracted first integrator, and two samples of the model bench.
+drawn from ``signoff sim`` runs of 2026-12-23: stab1 and settle of the
+extracted first integrator at the slow corner, and the worst of the 60 samples
+of the model bench (fast, seed 10).
 
 .. figure:: model_spectrum.png
 
-   Output spectrum of the model for a −6 dBFS sine at the slow corner, seed 1,
-   the worse of two samples of ``signoff sim`` of the model bench on
+   Output spectrum of the model for a −6 dBFS sine at the fast corner, seed 10,
+   the worst of the 60 samples of ``signoff sim`` of the model bench on
    2026-12-23, drawn by ``python3 doc/plots.py`` from the model sweep's output.
 
 .. figure:: model_sndr_level.png
 
    SNDR of the model in the 10 kHz band against input level, at the same corner
-   and seed (84.1 dB at −1 dBFS, 81.2 dB at 0 dBFS), drawn by ``python3 doc/plots.py`` from the model sweep's output.
+   and seed (80.15 dB at −6 dBFS, 85.00 dB at −1 dBFS, 85.99 dB at 0 dBFS),
+   drawn by ``python3 doc/plots.py`` from the model sweep's output.
 
 .. figure:: integ1_settling.png
 
@@ -557,15 +559,12 @@ the reasons given there.
      - ota1's boost input was narrowed from 4 µm to 3 µm to hold the offset at
        fast, and the error at slow rose from 0.163 %. The cancellation ratio
        that this row serves reads \|k − 1\| = 0.115 % at slow, against 0.5 %.
-   * - SNDR of the model
-     - 76.05 dB at fast, 77.36 dB at typical, against 78 dB
-     - First attempt. Three of 60 samples stopped on an operating point. The noise estimated from ``.noise`` of the held phase
-       doubles from slow to fast, more than kT does, so the bench's own bias
-       network is suspected and not traced yet.
    * - Stretch SNDR of the model
-     - 80.02 dB at slow, seed 1, against 84 dB
-     - The in-band noise estimated from ``.noise`` is above the noise budget's
-       share for the OTAs, mostly flicker. The stretch row gates nothing.
+     - 80.16 dB at fast, seed 10, against 84 dB
+     - The in-band noise is mostly the OTAs' wideband noise sampled at the
+       end of phase 2, estimated from ``.noise`` of the held phase (about
+       1.3e-8 V² a cycle at the first stage's input at typical), next to kT/C
+       of the sampling capacitors. The stretch row gates nothing.
    * - Charge-transfer nonlinearity in the model
      - not simulated
      - The model takes no transfer nonlinearity and no comparator offsets,
@@ -573,10 +572,11 @@ the reasons given there.
        cycle at slow. The linearity bench reads about 1000 ppm of FS from a
        line, and whether that is real or a reading artefact is not found yet.
    * - CPU time
-     - tracking run at slow 21.8 min, offset sample at slow or fast 3.3 min
-       to 3.4 min, model sample at slow about 90 s
-     - The budgets are 10 min, 1 min and 1 min. Both figures were taken while 4 to 7
-       other runs shared the machine, and neither run has been timed alone.
+     - tracking run at slow 25.6 min, offset sample at slow about 150 s,
+       model sample at slow 42 to 66 s
+     - The budgets are 10 min, 1 min and 1 min. The tracking run and two
+       offset samples were run alone on the bench, with other work on the
+       machine; the model samples ran 8 at a time on the 8 cores.
 
 The noise figures of the model are estimates. The sampling noise is kT/C of
 each stage's sampling capacitor at the corner's temperature, and the OTAs'

@@ -343,3 +343,86 @@ The first noise estimate took the whole output noise of the held phase as
 sampled noise, and the model read 72.7 dB at slow. The noise that the next
 phase keeps on Ci is that output noise times (1 − β)², with β the feedback
 factor of the drawn capacitors, and the model then read 80.0 dB.
+
+Low-frequency noise of the held phase taken as flicker
+------------------------------------------------------
+
+In the clean-clone sign-off run of 2026-12-23 the model read 76.05 dB at fast
+and 77.36 dB at typical. Its flicker coefficient was f times the excess of the
+input-referred density at 1 Hz, and its white variance the output density less
+that flicker, integrated from 1 Hz. At fast, f times the excess rose from
+1.8e-10 V² at 1 Hz to 6e-10 V² at 10 Hz and fell to 5e-11 V² at 10 kHz, so the
+density was not flicker alone.
+
+Cause: ngspice's per-device contributions at 100 Hz named the gate-current
+noise (igs, igd) of the phase-2 switches between Cs1 and the summing nodes and
+of ota1's input pair. A noise current into the summing nodes is integrated on Ci
+without end in the held phase, which gives a 1/f² density at the amplifier's
+input; the switched circuit integrates it for one cycle only. Below 10 Hz the
+1 GΩ network bounded it. The fit at 1 Hz took this part as flicker (3.5 times
+the device flicker at fast), and the 1 Hz to 1 kHz part of the output doubled
+the white variance.
+
+Fix: the split fits white + flicker/f + current/f² to the input-referred density
+from 1 kHz to 3 MHz in relative error, takes the white variance as the output
+density times white over input, and adds the current's one-cycle variance,
+2π²·current·T·(C_sum/C_s)², which is about 3e-12 V² at typical against the
+2e-8 V² of the white part. Making the bench's resistors noiseless moved the
+density at 1 Hz by 4 %, so they were not the cause. With the fix, four samples
+at typical read 81.9 to 82.9 dB (`signoff sim signoff/elvos.toml model --corner
+tt --samples 5`, the fifth of which stopped on the operating point below).
+
+Operating points of the held phase at the swing
+-----------------------------------------------
+
+Three of the 60 model samples of that run stopped because an operating point
+of the held-phase network fell back to a transient run, which the bench
+refuses. Sample 5 at typical reproduced it at the positive end of the swing:
+dynamic and true gmin stepping and source stepping failed, and the transient
+fallback left U1 at 0.12 V of its 0.30 V target.
+
+Cause: not traced to a node. The direct Newton iteration fails on every
+operating point of this network, and gmin stepping ended one step short here.
+
+Fix: gmin of 1e-10 S in the held-phase deck. With 1e-11 S sample 5 at typical
+converged, but two of 16 samples at slow still fell back at the negative end
+and read U1 at −0.41 V; with 1e-10 S both converged, and their gains and noise
+agreed with a converged run at 3e-11 S within 0.015 dB and one part in 1e5.
+
+The full model run that followed (``signoff sim signoff/elvos.toml model``,
+60 samples, schematic and extracted integ1) still had five samples whose
+operating point at a swing end fell back to a transient run (typical 14 and
+15, slow 5, 16 and 20). In typical sample 14 the fallback left U1 at a wrong
+level, the one correction aimed from it, and the second, converged operating
+point sat at −0.396 V for −0.30 V, where ota1 reads 66.3 dB. On that sample
+alone, a larger iteration limit, more gmin steps, more source steps and all
+three together still fell back.
+
+Cause: each ``op`` starts from nothing, and Newton's path to the network with
+an output at its swing end depends on the steps of gmin; the transient
+fallback cannot stand in, because 10 GΩ on the integrating capacitor is a
+10 ms time constant.
+
+A DC sweep of one drive source from balance, each point starting from the one
+before, was tried in place of the operating points at the swing ends, with the
+gain taken as the slope of the output against the summing-node difference. On
+typical sample 14 it read ota1 at 74.05 dB at balance against 74.04 dB from the
+AC analysis, and 70.86 dB at +0.30 V against 70.88 dB. On the 60 samples it
+failed 13: in twelve the continuation jumped at one step to another DC state
+of the network, up to 0.64 V away, where the output moved 0.7 to 8 mV a step
+instead of 10 mV (an amplifier gain of 30 dB or less), and in one the first
+operating point fell back. That state is not the one that the
+clocked circuit runs in, so the sweep was dropped.
+
+Fix: a held-phase deck whose operating point falls back is run again with
+gmin stepping's factor set to 3, then 5, then 2. With a factor of 3 four of
+the five samples converged at every operating point, and slow sample 16
+converged with 2, 4 or 5 (and fell back with 1.5). Each converged operating
+point solves the same circuit, and the log names the factor.
+
+The summing-node current term of this split carries the bench's own 1 GΩ and
+10 GΩ resistors: their thermal noise, 4kT(1/1 GΩ + 1/10 GΩ) on each side into
+about 11 pF, is about 7.6e-9 V²·Hz at the input at 27 °C, against a fitted
+1.8e-8, 9.0e-9 and 4.8e-8 V²·Hz on sample 1 at typical, slow and fast. The
+term is 3.4e-12 V² a cycle at typical against 1.27e-8 V² for the whole
+stage-1 noise, so the bench's share does not move the SNDR.

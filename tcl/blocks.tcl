@@ -226,20 +226,30 @@ proc settling_time {step_v slew_v_per_ns tau_ns band} {
     return [expr {($step - $linear) / $slew_v_per_ns + $tau_ns * log($linear / ($band * $step))}]
 }
 
-# Split a noise sweep into flicker and white parts. The input-referred density
-# (V^2/Hz) is taken as white plus flicker/f: white is its mean above
-# white_from_hz, and flicker is f times the excess at the lowest frequency.
-# The output density less its flicker part, integrated by the trapezoid rule in
-# log frequency, is the variance that one sample a cycle holds (V^2).
-# Return the flicker coefficient (V^2), the white input density (V^2/Hz) and
-# the sampled variance (V^2).
-proc noise_split {frequencies input_v2 output_v2 white_from_hz} {
+# Split a noise sweep of a circuit held in phase 2 into its parts. The
+# input-referred density (V^2/Hz) is taken as white + flicker/f + current/f^2,
+# fitted by least squares in relative error from fit_from_hz to fit_to_hz, so
+# that the white level is not read where flicker still adds to it. The
+# current/f^2 part is noise current into the summing nodes (the gate current
+# of the phase-2 switches and of the input pair), which the held phase
+# integrates on Ci without end; the switched circuit integrates it for one
+# cycle only, so it is returned apart. A flicker or current part that comes
+# out negative is set to zero and the rest fitted again. The white density
+# carried through the loop, out * white / in integrated by the trapezoid rule
+# over the whole sweep, is the variance that one sample a cycle holds (V^2).
+# Return the flicker coefficient (V^2), the current coefficient (V^2 Hz), the
+# white input density (V^2/Hz) and the sampled variance (V^2).
+proc noise_split {frequencies input_v2 output_v2 fit_from_hz fit_to_hz} {
     foreach list [list $frequencies $input_v2 $output_v2] {
         require_numbers noise_split $list
     }
+    require_numbers noise_split [list $fit_from_hz $fit_to_hz]
     set count [llength $frequencies]
     if {[llength $input_v2] != $count || [llength $output_v2] != $count || $count < 10} {
         error "noise_split: [llength $frequencies] frequencies, [llength $input_v2] input and [llength $output_v2] output densities"
+    }
+    if {$fit_from_hz <= 0 || $fit_to_hz < 100 * $fit_from_hz} {
+        error "noise_split: the fit from $fit_from_hz to $fit_to_hz Hz spans less than two decades"
     }
     set previous 0.0
     foreach f $frequencies in $input_v2 out $output_v2 {
@@ -249,37 +259,71 @@ proc noise_split {frequencies input_v2 output_v2 white_from_hz} {
         set previous $f
     }
 
-    # white level above the flicker corner
-    set total 0.0
-    set points 0
+    # each row divided by its density, so every point weighs alike
+    set columns(white) {}
+    set columns(flicker) {}
+    set columns(current) {}
+    set ones {}
     foreach f $frequencies in $input_v2 {
-        if {$f >= $white_from_hz && $f <= 10 * $white_from_hz} {
-            set total [expr {$total + $in}]
-            incr points
+        if {$f >= $fit_from_hz && $f <= $fit_to_hz} {
+            lappend columns(white) [expr {1.0 / $in}]
+            lappend columns(flicker) [expr {1.0 / ($f * $in)}]
+            lappend columns(current) [expr {1.0 / ($f * $f * $in)}]
+            lappend ones 1.0
         }
     }
-    if {$points < 2} {
-        error "noise_split: fewer than two points between $white_from_hz and [expr {10 * $white_from_hz}] Hz"
+    if {[llength $ones] < 10} {
+        error "noise_split: fewer than ten points between $fit_from_hz and $fit_to_hz Hz"
     }
-    set white [expr {$total / $points}]
-    set lowest [lindex $frequencies 0]
-    set flicker [expr {max(0.0, $lowest * ([lindex $input_v2 0] - $white))}]
+    set parts {white flicker current}
+    while 1 {
+        set fitted [dict create flicker 0.0 current 0.0]
+        set used {}
+        foreach part $parts {
+            lappend used $columns($part)
+        }
+        foreach part $parts value [lindex [least_squares $used $ones] 0] {
+            dict set fitted $part $value
+        }
+        if {[dict get $fitted flicker] < 0} {
+            set parts [lsearch -inline -all -not -exact $parts flicker]
+        } elseif {[dict get $fitted current] < 0} {
+            set parts [lsearch -inline -all -not -exact $parts current]
+        } else {
+            break
+        }
+    }
+    set white [dict get $fitted white]
+    if {$white <= 0} {
+        error "noise_split: the white level fits as $white V^2/Hz"
+    }
 
-    # output without its flicker part
+    # white part of the output
     set variance 0.0
     for {set i 0} {$i < $count} {incr i} {
         set f [lindex $frequencies $i]
-        set in [lindex $input_v2 $i]
-        set out [lindex $output_v2 $i]
-        set part [expr {$out * max(0.0, 1.0 - $flicker / $f / $in)}]
+        set part [expr {[lindex $output_v2 $i] * min(1.0, $white / [lindex $input_v2 $i])}]
         if {$i > 0} {
-            set width [expr {$f - $last_f}]
-            set variance [expr {$variance + 0.5 * ($part + $last_part) * $width}]
+            set variance [expr {$variance + 0.5 * ($part + $last_part) * ($f - $last_f)}]
         }
         set last_f $f
         set last_part $part
     }
-    return [list $flicker $white $variance]
+    return [list [dict get $fitted flicker] [dict get $fitted current] $white $variance]
+}
+
+# Variance (V^2) at a stage's input that a noise current into its summing
+# nodes adds in one cycle. Referred to the amplifier's input, the current is
+# current/f^2 = S_i/(2 pi f C_sum)^2, with C_sum all the capacitance on the
+# summing node; one cycle integrates a charge of variance S_i*T/2, which the
+# sampling capacitance refers to the input: 2 pi^2 current T (C_sum/C_s)^2.
+proc summing_current_variance {current period sum_f sampling_f} {
+    require_numbers summing_current_variance [list $current $period $sum_f $sampling_f]
+    if {$current < 0 || $period <= 0 || $sampling_f <= 0 || $sum_f < $sampling_f} {
+        error "summing_current_variance: current $current, period $period, C_sum $sum_f, C_s $sampling_f"
+    }
+    set pi [expr {acos(-1)}]
+    return [expr {2 * $pi * $pi * $current * $period * pow($sum_f / $sampling_f, 2)}]
 }
 
 # Fit the output steps of the first integrator against the level v = x - y in
@@ -418,7 +462,8 @@ proc result_figures {text} {
     return $figures
 }
 
-# largest differential output swing of each stage, in V
+# clock period in s, and the largest differential output swing of each stage in V
+set block_period 390.625e-9
 set block_swing(1) 0.30
 set block_swing(2) 0.32
 
@@ -447,7 +492,7 @@ proc network_deck {header netlist folder root} {
         # benches/stab.tcl does. Each summing node sees 1 Gohm to an offset
         # source at VCMI and 10 Gohm from its output, so the amplifier's own
         # offset moves the output by only eleven times itself.
-        set ohms [format %.4g [expr {390.625e-9 / (2 * $refresh)}]]
+        set ohms [format %.4g [expr {$::block_period / (2 * $refresh)}]]
         set lines [string map [list @S@ $stage @OHMS@ $ohms] {vprobe_p outp outp_x dc 0 ac 0
 vprobe_n outn outn_x dc 0 ac 0 180
 iprobe_p 0 outp_x dc 0 ac 0
@@ -566,8 +611,14 @@ alter v.xinteg2.vprobe_n acmag=0}
 .include model_cells.spice
 .include @ROOT@/benches/supplies.sp
 * A 1 Tohm shunt on every node lets Newton converge at slow with an output at
-* its swing, as in benches/stab.tcl.
-.option method=gear reltol=1e-4 rshunt=1e12
+* its swing, as in benches/stab.tcl. A gmin of 1e-10 S lets every operating
+* point converge by gmin stepping: with the default 1e-12 S, one typical and
+* three slow samples of 21 fell back to a transient run that left an output
+* short of its swing or past it (0.12 V or -0.41 V for 0.30 V), and 1e-11 S
+* still left two of 16 slow samples so. With 1e-10 S those samples converged,
+* and read the gains of a converged run with a smaller gmin within 0.03 dB
+* and its noise within 1e-5.
+.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-10
 
 * phase 2 held
 vp1 p1 0 0
@@ -753,12 +804,30 @@ proc write_deck {deck text} {
 }
 
 # Run a deck and return its results with the CPU time of each marked step.
-# A run whose operating point fell back to a transient run fails, because
-# the held phases leave nodes that such a run cannot settle.
+# An operating point that fell back to a transient run is refused, because
+# the held phases leave nodes with 10 ms time constants (10 Gohm on an
+# integrating capacitor) that such a run cannot settle. The deck is then run
+# again with gmin stepping's factor set to 3, 5 and 2 in turn, because on the
+# model run of 60 samples five stopped so at a swing end with the default,
+# and each of them converged with one of these factors; the log says which.
+# Every converged operating point solves the same circuit, so nothing is
+# loosened. A deck that falls back with all of them fails.
 proc run_deck {deck} {
-    set log [ngspice_run $deck]
+    set original [read_text $deck]
+    set results "[file rootname $deck]_results.txt"
+    foreach factor {{} 3 5 2} {
+        if {$factor ne ""} {
+            puts "  [file tail $deck]: an operating point fell back to a transient run, rerun with '.option gminfactor=$factor'"
+            write_text $deck [regsub {\n\.end\s*$} $original "\n.option gminfactor=$factor\n.end\n"]
+            file delete $results
+        }
+        set log [ngspice_run $deck]
+        if {[string first "Transient op started" $log] < 0} {
+            break
+        }
+    }
     if {[string first "Transient op started" $log] >= 0} {
-        error "an operating point of $deck fell back to a transient run"
+        error "an operating point of $deck fell back to a transient run with every gmin factor"
     }
     if {[regexp -nocase {\mklu\M} $log]} {
         error "$deck ran with KLU, which breaks .noise"
@@ -769,7 +838,9 @@ proc run_deck {deck} {
         if {[regexp {^cpu (\w+)$} $line -> step]} {
             continue
         }
-        if {$step ne "" && [regexp {elapsed time since last call \(seconds\) = (\S+)} $line -> seconds]} {
+        # The kit's notes on stderr can split this line after its first digits,
+        # so only the leading number is taken, which may then read low.
+        if {$step ne "" && [regexp {elapsed time since last call \(seconds\) = ([0-9]+(?:\.[0-9]+)?)} $line -> seconds]} {
             lappend steps $step $seconds
             set step ""
         }
@@ -839,14 +910,19 @@ proc block_parameters {header netlist folder root temperature supply} {
             $stage [expr {1e-6 * $crossover}] [expr {1e12 * $load}] [expr {1e6 * $tail}]]
     }
 
-    # Noise, an estimate from .noise of the circuit held in phase 2. The output
-    # variance less flicker is one sample a cycle. The charge that stays on Ci is
+    # Noise, an estimate from .noise of the circuit held in phase 2. The white
+    # output variance is one sample a cycle. The charge that stays on Ci is
     # Ci times the output less the summing node, which is (1 - beta) of the
     # output, so the variance is scaled by (1 - beta)^2 and referred to the
     # stage's input through a (stage 1) or c (stage 2). Beta counts the drawn
-    # capacitors only, which leaves the estimate slightly low.
-    set inputs(1) [expr {[dict get $sums cs1p] + [dict get $sums cs1n]}]
-    set inputs(2) [expr {[dict get $sums cs2p] + [dict get $sums cs2n] + [dict get $sums ca2p] + [dict get $sums ca2n] \
+    # capacitors only, which leaves the estimate slightly low. The noise
+    # current into the summing nodes adds its one-cycle variance. The parts are
+    # fitted from 1 kHz, above which the held phase's 1 Gohm network no longer
+    # carries the summing nodes, to 3 MHz, below the loop's crossover.
+    set sampling(1) [expr {[dict get $sums cs1p] + [dict get $sums cs1n]}]
+    set sampling(2) [expr {[dict get $sums cs2p] + [dict get $sums cs2n]}]
+    set inputs(1) $sampling(1)
+    set inputs(2) [expr {$sampling(2) + [dict get $sums ca2p] + [dict get $sums ca2n] \
         + [dict get $sums cd2p] + [dict get $sums cd2n]}]
     set integrating(1) [expr {[dict get $sums ci1p] + [dict get $sums ci1n]}]
     set integrating(2) [expr {[dict get $sums ci2p] + [dict get $sums ci2n]}]
@@ -859,14 +935,19 @@ proc block_parameters {header netlist folder root temperature supply} {
             lappend input_v2 [expr {$in * $in}]
             lappend output_v2 [expr {$out * $out}]
         }
-        lassign [noise_split $frequencies $input_v2 $output_v2 300e3] flicker white variance
+        lassign [noise_split $frequencies $input_v2 $output_v2 1e3 3e6] flicker current white variance
         set ratio [dict get $parameters $coefficient]
-        set share [expr {$inputs($stage) / ($inputs($stage) + $integrating($stage))}]
-        dict set parameters noise${stage}_v2 [expr {$variance * $share * $share / ($ratio * $ratio)}]
-        puts [format "  stage %d: 1 - beta = %.4f" $stage $share]
+        set sum_f [expr {$inputs($stage) + $integrating($stage)}]
+        set share [expr {$inputs($stage) / $sum_f}]
+        set held [expr {$variance * $share * $share / ($ratio * $ratio)}]
+        set cycle [summing_current_variance $current $::block_period $sum_f $sampling($stage)]
+        dict set parameters noise${stage}_v2 [expr {$held + $cycle}]
         dict set parameters flicker${stage}_v2 $flicker
+        puts [format "  stage %d: 1 - beta = %.4f" $stage $share]
         puts [format "  ota%d: white %.3g V/sqrt(Hz) at its input, output %.4g V rms a sample" \
             $stage [expr {sqrt($white)}] [expr {sqrt($variance)}]]
+        puts [format "  stage %d: flicker %.3g V^2, summing-node current %.3g V^2 Hz at the amplifier's input, %.3g V^2 a cycle at the stage's input" \
+            $stage $flicker $current $cycle]
     }
 
     # clock phases

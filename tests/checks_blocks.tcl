@@ -67,11 +67,13 @@ proc check_settling {fields folder} {
     return [settling_time [dict get $fields step_v] [dict get $fields slew] [dict get $fields tau_ns] [dict get $fields band]]
 }
 
-# Noise split of a made-up spectrum: white plus flicker/f at the input, and
-# the output shaped by 1/beta and a single pole.
+# Noise split of a made-up spectrum: white + flicker/f + current/f^2 at the
+# input, and the output shaped by 1/beta and a single pole. Each result is
+# divided by the case's unit for it, so that one tolerance fits all four.
 proc check_noise {fields folder} {
     set white [dict get $fields white]
     set flicker [dict get $fields flicker]
+    set current [dict get $fields current]
     set beta [dict get $fields beta]
     set pole [dict get $fields pole_hz]
     set frequencies {}
@@ -79,7 +81,7 @@ proc check_noise {fields folder} {
     set output {}
     for {set i 0} {$i <= 90} {incr i} {
         set f [expr {pow(10.0, $i / 10.0)}]
-        set in [expr {$white + $flicker / $f}]
+        set in [expr {$white + $flicker / $f + $current / ($f * $f)}]
         lappend frequencies $f
         lappend input $in
         lappend output [expr {$in / ($beta * $beta) / (1 + pow($f / $pole, 2))}]
@@ -88,7 +90,19 @@ proc check_noise {fields folder} {
         lassign [dict get $fields replace] index word
         lset input $index $word
     }
-    return [noise_split $frequencies $input $output [dict get $fields white_from_hz]]
+    lassign [dict get $fields fit_hz] from to
+    set results {}
+    foreach value [noise_split $frequencies $input $output $from $to] \
+        unit [dict get $fields units] {
+        lappend results [expr {$value / $unit}]
+    }
+    return $results
+}
+
+# Variance that a summing-node noise current adds in one cycle.
+proc check_summing_current {fields folder} {
+    return [summing_current_variance [dict get $fields current] [dict get $fields period] \
+        [dict get $fields sum_f] [dict get $fields sampling_f]]
 }
 
 # Transfer fit of steps made from known k2, k3, gain, offset and leak.

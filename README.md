@@ -60,8 +60,8 @@ shunt. CI repeats every one of them.
 | Start-up, cycles after the supply is up | ≤ 16 | 6 / 9 / 9 | extracted | `startup` | met |
 | Charge-transfer deviation from a line | reported, for the model | 1031 / 925 / 1197 ppm of FS, gain error −0.036 / −0.048 / −0.035 % | extracted | `linearity` | printed |
 | Extracted integ1 alone: settling (integ1 configuration) | ≤ 150 ns | 101.8 / 136.6 / 94.9 ns | extracted | `settle` | met, DRC and LVS clean |
-| Model SNDR at −6 dBFS over 10 kHz, 20 seeds, worst | ≥ 78 dB | 77.36 / 78.53 / 76.05 dB (3 of 60 samples stopped) | model | `model` | open: missed |
-| The same, stretch goal | ≥ 84 dB | slow: 80.02 dB | model | `model` | stretch, missed |
+| Model SNDR at −6 dBFS over 10 kHz, 20 seeds, worst | ≥ 78 dB | 80.79 / 80.69 / 80.16 dB | model | `model` | met |
+| The same, stretch goal | ≥ 84 dB | 80.79 / 80.69 / 80.16 dB | model | `model` | stretch, missed |
 | Model against transistors, weighted DC tracking | ≤ 0.5 % FS | typical: 0.0000 % FS (both sinc² means 0.501176) | model and extracted | `track` | met where run |
 | Combiner against the model, mismatched outputs | 0 | 0 of 35898 | RTL and model | `logic` | met |
 | Unknown output bits after reset | 0 | 0 | RTL | `logic` | met |
@@ -73,10 +73,10 @@ offset of a sample moves by up to about 0.3 mV, mostly through the mismatch of
 ota1's boost amplifiers while the sinks sit near the edge of saturation at fast
 (see the design notes), and a code leaves up to half a step of 0.44 mV.
 
-The model SNDR comes from the clean-clone sign-off run of 2026-12-23 (20 samples
-a corner); the stretch row and the curves from `signoff sim` of two samples at
-slow on that day, and the agreement from `signoff sim` of the tracking
-run at typical on that day, and the logic and flow rows from `signoff sim` of
+The model SNDR and its stretch row come from `signoff sim` of the model bench
+on 2026-12-23, 20 samples a corner with integ1 extracted, and the curves from
+`make model-sweep` on its worst sample (fast, seed 10); the agreement comes from `signoff sim` of the
+tracking run at typical on that day, and the logic and flow rows from `signoff sim` of
 those benches on the same day; CI runs every sample at every corner.
 
 ### Model
@@ -108,8 +108,9 @@ the textbook in-band noise of second-order shaping of a single-bit quantizer at
 OSR 128, and a first-stage coefficient off by 5 % adds the noise that
 (1 − k)²·σe²·π²/(3·OSR³) predicts within 1 dB. Both are cases of `make test`.
 `make model-sweep` sweeps the input level at the worst sample of a sign-off run.
-Its last run took the worse of the two samples at slow above and gave the
-curve in `doc/model_sndr_level.png`, 84.1 dB at −1 dBFS and 81.2 dB at 0 dBFS.
+Its last run took the worst of the 60 samples above (fast, seed 10) and gave
+the curve in `doc/model_sndr_level.png`: 80.15 dB at −6 dBFS, 85.00 dB at
+−1 dBFS and 85.99 dB at 0 dBFS, with no failure.
 
 ### Crossings
 
@@ -249,21 +250,24 @@ that both measurements agree is still on the pending list.
 ## CPU time
 
 Each run uses one ngspice thread. The figures are the CPU time of the ngspice
-process, taken while other runs shared the machine's 8 cores (none was timed
-alone yet), so they are upper bounds of a run alone.
+processes. The tracking run and the offset samples were timed by running them
+alone with `signoff sim`, while other work shared the machine; the model
+samples ran 8 at a time on the 8 cores.
 
 | Run | Measured | Budget (R6) |
 |---|---|---|
-| One tracking run at slow, 126 cycles of the whole modulator | 21.8 min, with 7 other runs | 10 min |
-| One offset sample at slow or fast, a typical search and two windows at the corner, in two transients | 3.3 to 3.4 min (two samples at slow 398.6 s, at fast 412.1 s, one of each restarted once), with 4 to 6 other runs | 1 min |
+| One tracking run at slow, 126 cycles of the whole modulator | 25.6 min (1534 s), `signoff sim` of `track` at slow on 2026-12-23 | 10 min |
+| One offset sample at slow, a typical search and two windows at the corner, in two transients | about 150 s: two samples one at a time took 333 s, one of them restarted once, `signoff sim` of `offset` at slow on 2026-12-23 | 1 min |
+| One model sample at slow, block simulations and the model | 42 to 66 s over 20 samples, 8 at a time, `signoff sim` of `model` on 2026-12-23 | 1 min |
 | The whole `.ci/run` on a clean clone | 51.8 min wall on 8 cores, in the CI of the last landing, before the model, logic and flow benches were added | 30 min |
 
 The offset search runs as one transient for each header, changing the code
-between windows of two cycles, and starts from the code that the nominal step
+between windows of two cycles after one cycle of settling, and starts from the code that the nominal step
 of 0.4 mV predicts, so a typical search takes two to four windows where the
 successive approximation took seven. The tracking run averages 100 cycles
-instead of 128, the least that the coefficient fit accepts. Every budget is
-still missed, and the pending list says so.
+instead of 128, the least that the coefficient fit accepts. The tracking,
+offset and whole-run budgets are still missed, a model sample has not been
+timed alone, and the pending list says so.
 
 ## Documents
 
