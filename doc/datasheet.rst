@@ -241,19 +241,19 @@ writes to its report.
      - ``make track-doubled``, 2026-12-23
    * - Input offset after trim, worst of 20 seeds
      - ≤ 0.5 mV
-     - 0.222 / 0.264 / 0.498 mV
+     - 0.234 / 0.322 / 0.297 mV over the 56 samples that sign-off counts
      - extracted
-     - ``offset``, clean-clone sign-off run of 2026-12-23
+     - ``offset``, clean-clone ``.ci/run`` of b697f0e, 2026-12-23
    * - Input offset before trim, worst of 20 seeds
      - reported
-     - 2.658 / 2.751 / 2.431 mV
+     - 2.670 / 2.749 / 2.436 mV over the same 56 samples
      - extracted
-     - ``offset``, clean-clone sign-off run of 2026-12-23
+     - ``offset``, clean-clone ``.ci/run`` of b697f0e, 2026-12-23
    * - Trim step over eight codes at typical
      - 0.3 mV to 0.5 mV (bench check)
-     - 0.430 mV to 0.444 mV
+     - 0.432 mV to 0.443 mV
      - extracted
-     - ``offset``, clean-clone sign-off run of 2026-12-23
+     - ``offset``, clean-clone ``.ci/run`` of b697f0e, 2026-12-23
    * - Settling of the first integrator to 0.1 % on its largest step
      - ≤ 150 ns
      - 101.8 / 136.6 / 94.9 ns
@@ -323,9 +323,9 @@ writes to its report.
      - ``model``, signoff sim, 2026-12-23
    * - Agreement of the model's weighted DC tracking with the transistors'
      - ≤ 0.5 % FS
-     - typical: 0.0000 % FS
+     - 0.0000 / 0.0784 / 0.1569 % FS
      - model against extracted
-     - ``track``, signoff sim, 2026-12-23
+     - ``track``, clean-clone ``.ci/run`` of b697f0e, 2026-12-23
    * - Combiner bench around the model, mismatched outputs
      - 0
      - 0 of 35898 compared
@@ -444,7 +444,7 @@ whenever the macro converts.
      - +12.4 mV
 
 TRIM5 carries the weight −32. The nominal step is 0.4 mV, and the extracted
-first integrator reads 0.430 mV to 0.444 mV a step at typical, so the real
+first integrator reads 0.432 mV to 0.443 mV a step at typical, so the real
 range is about 10 % wider than the nominal one. The offset before trim stays
 below 3 mV over 20 seeds (see Characteristics), well inside the range.
 
@@ -547,13 +547,13 @@ the reasons given there.
      - Best figure
      - Reason
    * - Input offset after trim
-     - 0.498 mV, the worst sample (seed 11, fast)
+     - 0.322 mV, the worst counted sample (seed 11, slow)
      - Seed 2 at every corner and seed 17 at fast stop once with "timestep too
-       small" at a CLK edge in their typical search. The bench restarts them
-       from reset with a smaller largest step, and seed 2 then reads 0.13 mV
-       at typical and 0.25 mV at fast, but the 4 of 60 samples still count as
-       failed. The other samples stay within 0.5 mV. The offset at fast took
-       three attempts (0.730 mV, 0.597 mV, 0.498 mV).
+       small" at the CLK edge at 878.9 ns. The bench restarts them from reset
+       with a smaller largest step, and they then read 0.13, 0.11, 0.25 and
+       0.07 mV, but the 4 of 60 samples still count as failed. The other 56
+       samples stay within 0.5 mV (clean-clone ``.ci/run`` of b697f0e). The
+       offset at fast took three attempts (0.730 mV, 0.597 mV, 0.498 mV).
    * - First-stage coefficient error
      - 0.217 % at slow, against 0.2 %
      - ota1's boost input was narrowed from 4 µm to 3 µm to hold the offset at

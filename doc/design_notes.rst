@@ -420,9 +420,10 @@ the five samples converged at every operating point, and slow sample 16
 converged with 2, 4 or 5 (and fell back with 1.5). Each converged operating
 point solves the same circuit, and the log names the factor.
 
-The summing-node current term of this split carries the bench's own 1 GΩ and
-10 GΩ resistors: their thermal noise, 4kT(1/1 GΩ + 1/10 GΩ) on each side into
-about 11 pF, is about 7.6e-9 V²·Hz at the input at 27 °C, against a fitted
+The summing-node current term of this split also carries the bench's own
+1 GΩ and 10 GΩ resistors, which the 1 Hz check above did not see: worked out
+by hand (not simulated), their thermal noise, 4kT(1/1 GΩ + 1/10 GΩ) on each
+side into about 11 pF, is about 7.6e-9 V²·Hz at the input at 27 °C, against a fitted
 1.8e-8, 9.0e-9 and 4.8e-8 V²·Hz on sample 1 at typical, slow and fast. The
 term is 3.4e-12 V² a cycle at typical against 1.27e-8 V² for the whole
 stage-1 noise, so the bench's share does not move the SNDR.

@@ -29,12 +29,13 @@ event nodes there, and the bench reads it with ngspice's `eprint`.
 
 A figure at three corners is given as typical / slow / fast. "Extracted" means
 that the first integrator is its extracted layout (capacitance only) and the
-other blocks are schematics. The figures come from `signoff sim` of each bench
-on 2026-12-23 and from the clean-clone sign-off run of that day (the offset,
-loop-gain and integ1 rows), with the circuits of this commit and one ngspice
-thread a run. In that sign-off run stab1 found no operating point at slow, so
-its slow figures come from `signoff sim` after the bench gained its 1 TΩ node
-shunt. CI repeats every one of them.
+other blocks are schematics. The figures come from the clean-clone `.ci/run` of
+commit b697f0e on 2026-12-23 (49.0 min wall on 8 cores, one ngspice thread a
+run). Each row was read against that run's report and bench logs: the figures
+that the table held from `signoff sim` of each bench and from an earlier
+clean-clone run of the same day read the same, and the offset rows, the trim
+step and the model agreement at slow and fast are new in that run (the offset
+bench now settles one cycle after reset instead of two).
 
 | Row | Limit | Typical / slow / fast | Source | Bench | Status |
 |---|---|---|---|---|---|
@@ -44,9 +45,9 @@ shunt. CI repeats every one of them.
 | Stage coefficients a, c, ca, d at typical | 0.25, 0.8, 0.2, 0.2 | 0.2498, 0.7993, 0.1999, 0.1999 | extracted | `track` | printed |
 | Power, all four pins | ≤ 360 µW (typical) | 296.3 / 281.8 / 310.6 µW | extracted | `track` | met |
 | Tracking with the reference impedance doubled (20 Ω) | (R5) | 0.0011 % FS, 0.7988 V at the pins | extracted | `make track-doubled` | printed |
-| Offset after trim, 20 seeds, worst | ≤ 0.5 mV | 0.222 / 0.264 / 0.498 mV | extracted | `offset` | open: 4 of 60 samples stop once |
-| Offset before trim, 20 seeds, worst | reported | 2.658 / 2.751 / 2.431 mV | extracted | `offset` | stretch, printed |
-| Trim step over eight codes, measured mid-run at typical | 0.3 to 0.5 mV (bench check) | 0.430 to 0.444 mV | extracted | `offset` | met |
+| Offset after trim, 20 seeds, worst | ≤ 0.5 mV | 0.234 / 0.322 / 0.297 mV over the 56 samples that sign-off counts | extracted | `offset` | open: 4 of 60 samples stop once |
+| Offset before trim, 20 seeds, worst | reported | 2.670 / 2.749 / 2.436 mV over the same 56 samples | extracted | `offset` | stretch, printed |
+| Trim step over eight codes, measured mid-run at typical | 0.3 to 0.5 mV (bench check) | 0.432 to 0.443 mV | extracted | `offset` | met |
 | Settling of integ1, largest step | ≤ 150 ns | 101.8 / 136.6 / 94.9 ns | extracted | `settle` | met |
 | End of slewing on that step | (R1) | 47.6 / 52.6 / 45.2 ns | extracted | `settle` | printed |
 | Lowest summing node or top plate (own row) | ≥ 0 V | 0.138 / 0.111 / 0.159 V | extracted | `settle` | met |
@@ -62,7 +63,7 @@ shunt. CI repeats every one of them.
 | Extracted integ1 alone: settling (integ1 configuration) | ≤ 150 ns | 101.8 / 136.6 / 94.9 ns | extracted | `settle` | met, DRC and LVS clean |
 | Model SNDR at −6 dBFS over 10 kHz, 20 seeds, worst | ≥ 78 dB | 80.79 / 80.69 / 80.16 dB | model | `model` | met |
 | The same, stretch goal | ≥ 84 dB | 80.79 / 80.69 / 80.16 dB | model | `model` | stretch, missed |
-| Model against transistors, weighted DC tracking | ≤ 0.5 % FS | typical: 0.0000 % FS (both sinc² means 0.501176) | model and extracted | `track` | met where run |
+| Model against transistors, weighted DC tracking | ≤ 0.5 % FS | 0.0000 / 0.0784 / 0.1569 % FS | model and extracted | `track` | met |
 | Combiner against the model, mismatched outputs | 0 | 0 of 35898 | RTL and model | `logic` | met |
 | Unknown output bits after reset | 0 | 0 | RTL | `logic` | met |
 | Combiner through the stock flow: violations, slack at slow / fast | 0, ≥ 0 ns | 0, 0.323 / 0.106 ns | routed netlist | `flow` | met |
@@ -73,11 +74,10 @@ offset of a sample moves by up to about 0.3 mV, mostly through the mismatch of
 ota1's boost amplifiers while the sinks sit near the edge of saturation at fast
 (see the design notes), and a code leaves up to half a step of 0.44 mV.
 
-The model SNDR and its stretch row come from `signoff sim` of the model bench
-on 2026-12-23, 20 samples a corner with integ1 extracted, and the curves from
-`make model-sweep` on its worst sample (fast, seed 10); the agreement comes from `signoff sim` of the
-tracking run at typical on that day, and the logic and flow rows from `signoff sim` of
-those benches on the same day; CI runs every sample at every corner.
+The model SNDR and its stretch row read the same in `signoff sim` of the model
+bench on 2026-12-23 and in that CI run, 20 samples a corner with integ1
+extracted, and the curves come from `make model-sweep` on the worst sample of
+the `signoff sim` run (fast, seed 10). CI runs every sample at every corner.
 
 ### Model
 
@@ -259,7 +259,7 @@ samples ran 8 at a time on the 8 cores.
 | One tracking run at slow, 126 cycles of the whole modulator | 25.6 min (1534 s), `signoff sim` of `track` at slow on 2026-12-23 | 10 min |
 | One offset sample at slow, a typical search and two windows at the corner, in two transients | about 150 s: two samples one at a time took 333 s, one of them restarted once, `signoff sim` of `offset` at slow on 2026-12-23 | 1 min |
 | One model sample at slow, block simulations and the model | 42 to 66 s over 20 samples, 8 at a time, `signoff sim` of `model` on 2026-12-23 | 1 min |
-| The whole `.ci/run` on a clean clone | 51.8 min wall on 8 cores, in the CI of the last landing, before the model, logic and flow benches were added | 30 min |
+| The whole `.ci/run` on a clean clone | 49.0 min wall on 8 cores (320 min of user CPU), commit b697f0e on 2026-12-23, with the sign-off configurations and the tests run side by side | 30 min |
 
 The offset search runs as one transient for each header, changing the code
 between windows of two cycles after one cycle of settling, and starts from the code that the nominal step
