@@ -129,6 +129,18 @@ xinteg1 vinp vinn vrefp vrefn u1p u1n y1 y1b trim0 trim1 trim2 trim3 trim4 trim5
 xcomp1 u1p u1n p2eb q1 q1b vdd 0 comparator
 xinteg2 u1p u1n vrefp vrefn u2p u2n y1 y1b y2 y2b rst
 + vcmo vcmi vbp vcp vcn vbn p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 integ2
+
+* The comparator's outputs carry what Y1 and Y1B drive in the macro, since the
+* bench drives the DAC from its own sources: the wire estimates of the top
+* level and the gates of both integrators' DAC gating, 4.6 um of pmos and
+* 2.4 um of nmos a side. Left unloaded, the latch resolved seed 2 at balance
+* with edges of 30 V/ns and stopped with "timestep too small" at a CLK edge.
+xwq1 q1 0 cparasitic c=23f
+xwq1b q1b 0 cparasitic c=15f
+xgq1p vdd q1 vdd vdd sg13_lv_pmos w=4.6u l=0.13u ad=1.56p as=1.56p pd=9.88u ps=9.88u
+xgq1n 0 q1 0 0 sg13_lv_nmos w=2.4u l=0.13u ad=0.82p as=0.82p pd=5.48u ps=5.48u
+xgq1bp vdd q1b vdd vdd sg13_lv_pmos w=4.6u l=0.13u ad=1.56p as=1.56p pd=9.88u ps=9.88u
+xgq1bn 0 q1b 0 0 sg13_lv_nmos w=2.4u l=0.13u ad=0.82p as=0.82p pd=5.48u ps=5.48u
 .end
 }]
     return $deck

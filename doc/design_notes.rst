@@ -427,3 +427,30 @@ side into about 11 pF, is about 7.6e-9 V²·Hz at the input at 27 °C, against a
 1.8e-8, 9.0e-9 and 4.8e-8 V²·Hz on sample 1 at typical, slow and fast. The
 term is 3.4e-12 V² a cycle at typical against 1.27e-8 V² for the whole
 stage-1 noise, so the bench's share does not move the SNDR.
+
+Offset sessions stopping at a CLK edge with the comparator at balance
+---------------------------------------------------------------------
+
+In the clean-clone ``.ci/run`` of b697f0e, seed 2 at every corner (typical
+search) and seed 17 at fast (windows at the corner) stopped once with
+"timestep too small" at 878.9 ns, the third rising edge of CLK, with "trouble
+with node vdd_bench". The bench restarted them with a smaller largest step and
+they read 0.13, 0.11, 0.25 and 0.07 mV, but sign-off counts a run that printed
+the stop as failed.
+
+Cause: the offset bench drives the DAC from its own sources and left comp1's
+outputs unloaded. Seed 2 at code 0 and seed 17 at its trimmed code hold U1
+within a fraction of a millivolt of balance, so comp1 resolves from near its
+metastable point every cycle. Run again at typical with every node saved and a
+largest step of 13 ns, which passes, the latch outputs moved at up to 30 V/ns
+at that edge (q1 and the comparator's enable nodes), the fastest nodes of the
+circuit in the 5 ns after the edge; with 20 ns the run stopped at the edge, where nothing had moved
+before it.
+
+Fix: the comparator's outputs carry what Y1 and Y1B drive in the macro, the
+top level's wire estimates (23 fF and 15 fF, the kit's capacitors) and the
+gates of both integrators' DAC gating (4.6 µm of pmos and 2.4 µm of nmos a
+side). Seeds 1 and 2 at typical and fast then ran without a stop, and read
+0.075 and 0.127 mV trimmed at typical and 0.128 and 0.247 mV at fast, within
+0.0002 mV of the restarted runs (``signoff sim signoff/elvos.toml offset
+--corner tt,fast --samples 2``).
