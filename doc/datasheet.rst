@@ -241,19 +241,19 @@ writes to its report.
      - ``make track-doubled``, 2026-12-23
    * - Input offset after trim, worst of 20 seeds
      - ≤ 0.5 mV
-     - 0.234 / 0.322 / 0.297 mV over the 56 samples that sign-off counts
+     - 0.235 / 0.322 / 0.297 mV over the 59 samples that sign-off counts
      - extracted
-     - ``offset``, clean-clone ``.ci/run`` of b697f0e, 2026-12-23
+     - ``offset``, clean-clone ``.ci/run`` of 999928c, 2026-12-24
    * - Input offset before trim, worst of 20 seeds
      - reported
-     - 2.670 / 2.749 / 2.436 mV over the same 56 samples
+     - 2.669 / 2.752 / 2.436 mV over the same 59 samples
      - extracted
-     - ``offset``, clean-clone ``.ci/run`` of b697f0e, 2026-12-23
+     - ``offset``, clean-clone ``.ci/run`` of 999928c, 2026-12-24
    * - Trim step over eight codes at typical
      - 0.3 mV to 0.5 mV (bench check)
-     - 0.432 mV to 0.443 mV
+     - 0.431 mV to 0.443 mV
      - extracted
-     - ``offset``, clean-clone ``.ci/run`` of b697f0e, 2026-12-23
+     - ``offset``, clean-clone ``.ci/run`` of 999928c, 2026-12-24
    * - Settling of the first integrator to 0.1 % on its largest step
      - ≤ 150 ns
      - 101.8 / 136.6 / 94.9 ns
@@ -444,7 +444,7 @@ whenever the macro converts.
      - +12.4 mV
 
 TRIM5 carries the weight −32. The nominal step is 0.4 mV, and the extracted
-first integrator reads 0.432 mV to 0.443 mV a step at typical, so the real
+first integrator reads 0.431 mV to 0.443 mV a step at typical, so the real
 range is about 10 % wider than the nominal one. The offset before trim stays
 below 3 mV over 20 seeds (see Characteristics), well inside the range.
 
@@ -548,12 +548,13 @@ the reasons given there.
      - Reason
    * - Input offset after trim
      - 0.322 mV, the worst counted sample (seed 11, slow)
-     - Seed 2 at every corner and seed 17 at fast stop once with "timestep too
-       small" at the CLK edge at 878.9 ns. The bench restarts them from reset
-       with a smaller largest step, and they then read 0.13, 0.11, 0.25 and
-       0.07 mV, but the 4 of 60 samples still count as failed. The other 56
-       samples stay within 0.5 mV (clean-clone ``.ci/run`` of b697f0e). The
-       offset at fast took three attempts (0.730 mV, 0.597 mV, 0.498 mV).
+     - Seed 17 at fast stops once with "timestep too small" at the CLK edge at
+       878.9 ns. The bench restarts it from reset with a smaller largest step,
+       and it then reads 0.068 mV, but the sample still counts as failed. The
+       other 59 samples stay within 0.5 mV (clean-clone ``.ci/run`` of
+       999928c). Loading the comparator's outputs ended the same stop of seed 2
+       at every corner; the cause of seed 17's is not found. The offset at fast
+       took three attempts (0.730 mV, 0.597 mV, 0.498 mV).
    * - First-stage coefficient error
      - 0.217 % at slow, against 0.2 %
      - ota1's boost input was narrowed from 4 µm to 3 µm to hold the offset at

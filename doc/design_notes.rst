@@ -438,10 +438,10 @@ with node vdd_bench". The bench restarted them with a smaller largest step and
 they read 0.13, 0.11, 0.25 and 0.07 mV, but sign-off counts a run that printed
 the stop as failed.
 
-Cause: the offset bench drives the DAC from its own sources and left comp1's
-outputs unloaded. Seed 2 at code 0 and seed 17 at its trimmed code hold U1
-within a fraction of a millivolt of balance, so comp1 resolves from near its
-metastable point every cycle. Run again at typical with every node saved and a
+Cause (seed 2): the offset bench drives the DAC from its own sources and left comp1's
+outputs unloaded. Seed 2 at code 0 holds U1 within a fraction of a
+millivolt of balance, so comp1 resolves from near its metastable point every
+cycle. Run again at typical with every node saved and a
 largest step of 13 ns, which passes, the latch outputs moved at up to 30 V/ns
 at that edge (q1 and the comparator's enable nodes), the fastest nodes of the
 circuit in the 5 ns after the edge; with 20 ns the run stopped at the edge, where nothing had moved
@@ -453,4 +453,11 @@ gates of both integrators' DAC gating (4.6 µm of pmos and 2.4 µm of nmos a
 side). Seeds 1 and 2 at typical and fast then ran without a stop, and read
 0.075 and 0.127 mV trimmed at typical and 0.128 and 0.247 mV at fast, within
 0.0002 mV of the restarted runs (``signoff sim signoff/elvos.toml offset
---corner tt,fast --samples 2``).
+--corner tt,fast --samples 2``). In the clean-clone ``.ci/run`` of 999928c
+seed 2 ran without a stop at every corner, but seed 17 at fast still stopped
+at 878.9 ns in its windows at the corner. There it integrates code 0 with an
+offset of 1.14 mV, so U1 is not at balance and the comparator is not the
+cause; run alone with every node saved, nothing moved before the edge, and
+with a largest step of 13 ns the fastest nodes after it were the comparator's
+and the clock phases' ordinary edges (up to 35 V/ns). The cause of that stop
+is not found, and the pending list holds the sample.

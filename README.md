@@ -33,9 +33,11 @@ other blocks are schematics. The figures come from the clean-clone `.ci/run` of
 commit b697f0e on 2026-12-23 (49.0 min wall on 8 cores, one ngspice thread a
 run). Each row was read against that run's report and bench logs: the figures
 that the table held from `signoff sim` of each bench and from an earlier
-clean-clone run of the same day read the same, and the offset rows, the trim
-step and the model agreement at slow and fast are new in that run (the offset
-bench now settles one cycle after reset instead of two).
+clean-clone run of the same day read the same, and the model agreement at slow
+and fast is new in that run. The offset rows and the trim step come from the
+clean-clone `.ci/run` of 999928c on 2026-12-24, after the offset bench began
+to settle one cycle after reset instead of two and to load the comparator's
+outputs; that run read every other row as the one of b697f0e.
 
 | Row | Limit | Typical / slow / fast | Source | Bench | Status |
 |---|---|---|---|---|---|
@@ -45,9 +47,9 @@ bench now settles one cycle after reset instead of two).
 | Stage coefficients a, c, ca, d at typical | 0.25, 0.8, 0.2, 0.2 | 0.2498, 0.7993, 0.1999, 0.1999 | extracted | `track` | printed |
 | Power, all four pins | ≤ 360 µW (typical) | 296.3 / 281.8 / 310.6 µW | extracted | `track` | met |
 | Tracking with the reference impedance doubled (20 Ω) | (R5) | 0.0011 % FS, 0.7988 V at the pins | extracted | `make track-doubled` | printed |
-| Offset after trim, 20 seeds, worst | ≤ 0.5 mV | 0.234 / 0.322 / 0.297 mV over the 56 samples that sign-off counts | extracted | `offset` | open: 4 of 60 samples stop once |
-| Offset before trim, 20 seeds, worst | reported | 2.670 / 2.749 / 2.436 mV over the same 56 samples | extracted | `offset` | stretch, printed |
-| Trim step over eight codes, measured mid-run at typical | 0.3 to 0.5 mV (bench check) | 0.432 to 0.443 mV | extracted | `offset` | met |
+| Offset after trim, 20 seeds, worst | ≤ 0.5 mV | 0.235 / 0.322 / 0.297 mV over the 59 samples that sign-off counts | extracted | `offset` | open: 1 of 60 samples stops once |
+| Offset before trim, 20 seeds, worst | reported | 2.669 / 2.752 / 2.436 mV over the same 59 samples | extracted | `offset` | stretch, printed |
+| Trim step over eight codes, measured mid-run at typical | 0.3 to 0.5 mV (bench check) | 0.431 to 0.443 mV | extracted | `offset` | met |
 | Settling of integ1, largest step | ≤ 150 ns | 101.8 / 136.6 / 94.9 ns | extracted | `settle` | met |
 | End of slewing on that step | (R1) | 47.6 / 52.6 / 45.2 ns | extracted | `settle` | printed |
 | Lowest summing node or top plate (own row) | ≥ 0 V | 0.138 / 0.111 / 0.159 V | extracted | `settle` | met |
