@@ -611,13 +611,14 @@ alter v.xinteg2.vprobe_n acmag=0}
 .include model_cells.spice
 .include @ROOT@/benches/supplies.sp
 * A 1 Tohm shunt on every node lets Newton converge at slow with an output at
-* its swing, as in benches/stab.tcl. A gmin of 1e-10 S lets every operating
-* point converge by gmin stepping: with the default 1e-12 S, one typical and
+* its swing, as in benches/stab.tcl. A gmin of 1e-10 S lets most operating
+* points converge by gmin stepping: with the default 1e-12 S, one typical and
 * three slow samples of 21 fell back to a transient run that left an output
 * short of its swing or past it (0.12 V or -0.41 V for 0.30 V), and 1e-11 S
 * still left two of 16 slow samples so. With 1e-10 S those samples converged,
 * and read the gains of a converged run with a smaller gmin within 0.03 dB
-* and its noise within 1e-5.
+* and its noise within 1e-5; five of 60 samples still fell back, and
+* run_deck runs such a deck again with other gmin step factors.
 .option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-10
 
 * phase 2 held
