@@ -6,7 +6,7 @@ GDS := build/layout/integ1.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all build model model-sweep plots test track track-doubled settle crossings signoff layout layout-png clean
+.PHONY: all build model model-sweep plots test track track-doubled settle crossings tester-offset signoff layout layout-png clean
 
 all: build
 
@@ -64,6 +64,11 @@ settle:
 CROSSINGS := ss_hot,ff_cold,ff_hot_low,ss_bcs,ff_wcs
 crossings: build layout
 	signoff sim benches/crossings.toml settle stab1 stab2 startup --corner $(CROSSINGS) -j 4 --out build/signoff/crossings
+
+# the tester's offset from Y against the offset bench's, two seeds at typical, outside CI;
+# build/signoff/tester/spec/table.md has the figures
+tester-offset: build layout
+	signoff sim benches/tester.toml tester --corner tt --samples 2 -j 2 --out build/signoff/tester
 
 signoff: build
 	signoff run $(CONFIG)

@@ -331,4 +331,5 @@ if {[read_text $typical] eq [read_text $header]} {
 puts [format "trim_code = %d" $code]
 puts [format "typical_residue_mv = %.4f" $residue]
 puts [format "before_trim_mv = %.4f" [expr {abs($before)}]]
+puts [format "before_trim_signed_mv = %.4f" $before]
 puts [format "after_trim_mv = %.4f" [expr {abs($after)}]]

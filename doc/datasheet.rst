@@ -568,10 +568,12 @@ the reasons given there.
        of the sampling capacitors. The stretch row gates nothing.
    * - Charge-transfer nonlinearity in the model
      - not simulated
-     - The model takes no transfer nonlinearity and no comparator offsets,
-       because a transient of the first integrator costs about 10 s of CPU a
-       cycle at slow. The linearity bench reads about 1000 ppm of FS from a
-       line, and whether that is real or a reading artefact is not found yet.
+     - The model takes no transfer nonlinearity, because the linearity
+       transient of the first integrator costs about 3.5 min of CPU at
+       typical against the model sample's minute. The linearity bench reads
+       about 1000 ppm of FS from a line; its steps agree within 1 µV at
+       reltol 1e-4, 1e-5 and 1e-6, so the residue is the circuit's, and its
+       cause is not found. The comparators' offsets are in the model.
    * - CPU time
      - tracking run at slow 25.6 min, offset sample at slow about 150 s,
        model sample at slow 42 to 66 s

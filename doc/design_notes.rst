@@ -461,3 +461,79 @@ cause; run alone with every node saved, nothing moved before the edge, and
 with a largest step of 13 ns the fastest nodes after it were the comparator's
 and the clock phases' ordinary edges (up to 35 V/ns). The cause of that stop
 is not found, and the pending list holds the sample.
+
+Decisions reaching the DAC while its top plates float
+-----------------------------------------------------
+
+The tracking run at fast read 0.156 % FS, the model 0.157 % FS away, and the
+stage-1 fit of that run left an rms residual of 0.417 mV, against 0.035 mV at
+typical and 0.009 mV at slow (clean-clone ``.ci/run`` of e6c36ea, ``track`` at
+each corner). Fitted again from its record, the residual was neither a leak in
+proportion to U1 nor a polynomial in U1: in the period-4 pattern of the −6 dBFS
+input, the step that takes U1 across zero was 1.0 mV larger than the two that
+do not, so the loss goes with a change of decision.
+
+Cause: each comparator decides when p2e falls, and a new decision reaches the
+DAC gating of both integrators 0.3 to 0.4 ns later. The first integrator's
+reference switches follow p2 through its reference delay, which falls 6.6 ns
+after p2e at fast (4.7 ns after p2), and the second integrator's follow p2,
+which falls 1.9 ns after p2e. A change of decision therefore swaps the
+references on the bottom plates while the top plates float. In a run of the
+tracking deck at fast with the switching nodes saved (35 cycles, by hand), the
+first integrator's top plates fell to −0.243 V and −0.109 V at every change
+of decision, so the off top-plate switches conduct and charge leaves the
+summing nodes. The settle, offset and linearity benches drive the first
+stage's DAC from their own sources in phase 1, so none of their rows sees it.
+The same run shows the reference switches still on 1.4 ns after the input
+switches turn on at the start of phase 1.
+
+Fix tried, not landed: a decision hold between the comparators and both
+integrators, one static latch a rail, open from about 12 ns after phase 1
+begins until phase 1 ends, with the first integrator's reference delay (one
+3 µA bias unit into 50 fF) as its open delay. Run over 44 cycles of the
+window (tracking deck by hand), the top plates stayed at 0.163 V or more at
+typical and 0.181 V or more at fast, and the stage-1 residual fell to
+0.0082 mV at typical and 0.0085 mV at fast. With the hold in the settle deck,
+``coefficient_integ1`` at slow read 0.129 % (``signoff sim`` of ``settle``).
+But the runs of the whole modulator with the hold stopped with "timestep too
+small" at CLK edges: with a transmission-gate input, at 23, 35 and 26 cycles
+(typical, fast, slow); with a clocked-inverter input, at 51 cycles at typical
+and, in ``signoff sim`` of ``track``, at 82 cycles at fast; with each CLK edge
+written as eight segments, at 2.25 cycles at fast, where all three of
+``ngspice_run``'s settings stopped. The same deck run by hand from the same
+files did not stop there, so the stops are not repeatable from the deck alone.
+Sign-off counts a run that printed a stop as failed, so the hold is kept out
+of the macro until its runs go through; the pending list holds the fault.
+
+Comparator offsets in the model
+-------------------------------
+
+The model bench set both comparators' offsets to zero, because the macro's
+comparators sit inside the whole modulator, which it does not simulate. It
+now runs a deck of the two comparators alone with the sample's seed: each
+input comes through 2 kΩ into 1 pF at VCMO, each output carries the load of Y1
+in the macro, and a bisection of nine trials, each two clock periods from the
+operating point, finds each threshold within 0.25 mV over ±64 mV. A threshold
+outside that range fails the sample. The deck's draw comes from the sample's
+distribution but not from the macro's own comparator devices, because the kit
+draws mismatch per device in the order of the netlist.
+
+On seed 1 at typical the thresholds read −8.1 mV and +14.4 mV. Clocked
+through the clock generator the same bisection took 24 s of CPU, because the
+generator dominates; clocked by a bench pulse of the same edges through 50 Ω,
+as p2eb, it takes 2.4 s. The first deck had the clock generator, so its
+comparators were other devices of the draw and read −8.9 mV and −1.1 mV: the
+values depend on the deck, which is why the datasheet gives no comparator
+offset of the macro.
+
+Linearity residue against the solver's tolerance
+------------------------------------------------
+
+The linearity deck of seed 1 at typical (``signoff sim`` of ``linearity``,
+``--corner tt --samples 2``) reads 1051 ppm of FS from a line. Run again by
+hand with reltol 1e-5 and 1e-6, its ten steps agree with reltol 1e-4 within
+1 µV, so the residue is the circuit's and not the solver's. Fitted with
+separate gains for the input and the reference, the largest residue falls from
+274 µV to 127 µV of U1 (the reference's gain reads 0.1 % below the input's);
+no term in the previous step's input, decision, output or size brings it below
+72 µV. Its cause is not found, and the model takes no transfer nonlinearity.

@@ -794,6 +794,130 @@ rusage cputime
     return $deck
 }
 
+# Largest comparator threshold that the bisection can find, in V, and its trials.
+set comparator_range 0.064
+set comparator_trials 9
+
+# Write the deck that finds each comparator's threshold by bisection: a trial
+# sets the differential input, runs two clock periods from the operating point
+# and reads the decision after the latch edge. Nine trials over +-64 mV end
+# within 0.25 mV. The two comparators get the header's seed in a deck of their
+# own, so their draws come from the sample's distribution but are not those of
+# the macro's instances. Each input comes through 2 kohm into 1 pF, about the
+# integrator output that drives it, and each output carries the macro's load
+# on Y1 (wire estimate and the gates of both integrators' DAC gating).
+proc comparator_deck {header netlist folder root} {
+    global comparator_range comparator_trials
+    set deck [file join $folder model_comparator.sp]
+    write_deck $deck [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
+        @RANGE@ $comparator_range @TRIALS@ $comparator_trials] {* Elvos comparator thresholds
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/benches/supplies.sp
+.param period=390.625n
+.option method=gear reltol=1e-4 abstol=1e-11 cshunt=1e-15
+.csparam cm={vcm}
+.csparam half={vdd/2}
+.csparam tread={1.5*period}
+
+* latch clock, as p2eb: high from 1.2 periods, through 50 ohm with 1 ns edges,
+* into an estimated 200 fF of gates and wire
+vlatch latchsrc 0 pulse(0 {vdd} {1.2*period} 1n 1n {period} {2*period})
+rlatch latchsrc latch 50
+clatch latch 0 200f
+
+* inputs at VCMO through the integrators' output impedance
+vp1 p1src 0 {vcm}
+rp1 p1src u1p 2k
+cu1p u1p 0 1p
+vn1 n1src 0 {vcm}
+rn1 n1src u1n 2k
+cu1n u1n 0 1p
+vp2 p2src 0 {vcm}
+rp2 p2src u2p 2k
+cu2p u2p 0 1p
+vn2 n2src 0 {vcm}
+rn2 n2src u2n 2k
+cu2n u2n 0 1p
+
+xcomp1 u1p u1n latch q1 q1b vdd 0 comparator
+xcomp2 u2p u2n latch q2 q2b vdd 0 comparator
+
+* outputs loaded as Y1 and Y2 are in the macro
+xwq1 q1 0 cparasitic c=23f
+xwq1b q1b 0 cparasitic c=15f
+xgq1p vdd q1 vdd vdd sg13_lv_pmos w=4.6u l=0.13u ad=1.56p as=1.56p pd=9.88u ps=9.88u
+xgq1n 0 q1 0 0 sg13_lv_nmos w=2.4u l=0.13u ad=0.82p as=0.82p pd=5.48u ps=5.48u
+xgq1bp vdd q1b vdd vdd sg13_lv_pmos w=4.6u l=0.13u ad=1.56p as=1.56p pd=9.88u ps=9.88u
+xgq1bn 0 q1b 0 0 sg13_lv_nmos w=2.4u l=0.13u ad=0.82p as=0.82p pd=5.48u ps=5.48u
+xwq2 q2 0 cparasitic c=23f
+xwq2b q2b 0 cparasitic c=15f
+xgq2p vdd q2 vdd vdd sg13_lv_pmos w=4.6u l=0.13u ad=1.56p as=1.56p pd=9.88u ps=9.88u
+xgq2n 0 q2 0 0 sg13_lv_nmos w=2.4u l=0.13u ad=0.82p as=0.82p pd=5.48u ps=5.48u
+xgq2bp vdd q2b vdd vdd sg13_lv_pmos w=4.6u l=0.13u ad=1.56p as=1.56p pd=9.88u ps=9.88u
+xgq2bn 0 q2b 0 0 sg13_lv_nmos w=2.4u l=0.13u ad=0.82p as=0.82p pd=5.48u ps=5.48u
+
+.control
+* the first rusage prints nothing and starts the count
+rusage cputime
+echo "cpu comparator"
+set lo1 = -@RANGE@
+set hi1 = @RANGE@
+set lo2 = -@RANGE@
+set hi2 = @RANGE@
+save v(q1) v(q2)
+repeat @TRIALS@
+let m1 = ($lo1 + $hi1) / 2
+let m2 = ($lo2 + $hi2) / 2
+let a1 = cm + m1 / 2
+let b1 = cm - m1 / 2
+let a2 = cm + m2 / 2
+let b2 = cm - m2 / 2
+alter vp1 = $&a1
+alter vn1 = $&b1
+alter vp2 = $&a2
+alter vn2 = $&b2
+set mid1 = "$&m1"
+set mid2 = "$&m2"
+tran 1n $&tread 0 5n
+meas tran q1_read find v(q1) at=$&tread
+meas tran q2_read find v(q2) at=$&tread
+if q1_read > half
+set hi1 = "$mid1"
+else
+set lo1 = "$mid1"
+end
+if q2_read > half
+set hi2 = "$mid2"
+else
+set lo2 = "$mid2"
+end
+end
+echo "result comp1_low_v $lo1"
+echo "result comp1_high_v $hi1"
+echo "result comp2_low_v $lo2"
+echo "result comp2_high_v $hi2"
+rusage cputime
+.endc
+.end
+}]
+    return $deck
+}
+
+# Offset of a comparator in the model's sense, added to its input, from the
+# bracket [low, high] in which its threshold was found. A bracket at either end
+# of the range means the threshold lies outside it.
+proc comparator_offset {low high range} {
+    require_numbers comparator_offset [list $low $high $range]
+    if {$high <= $low} {
+        error "comparator_offset: the bracket $low to $high V is empty"
+    }
+    if {$low <= -$range || $high >= $range} {
+        error "comparator_offset: the threshold lies outside +-$range V (bracket $low to $high V)"
+    }
+    return [expr {-0.5 * ($low + $high)}]
+}
+
 # Write a deck whose results and printed values go to a file of their own,
 # because the kit's model warnings on stderr can split lines of the log.
 proc write_deck {deck text} {
@@ -974,11 +1098,16 @@ proc block_parameters {header netlist folder root temperature supply} {
     dict set parameters phase_ns [expr {1e9 * [ngspice_figure $clock phase_s]}]
 
 
-    # The comparators' offsets are left out: in the model, offsets of 5 mV on
-    # either comparator moved the SNDR by nothing measurable.
-    dict set parameters comp1_offset_v 0
-    dict set parameters comp2_offset_v 0
-    puts "  comp1_offset_v and comp2_offset_v are 0: the comparators are not simulated here"
+    # comparator thresholds
+    set deck [comparator_deck $header $netlist $folder $root]
+    lassign [run_deck $deck] comparator steps log
+    set cpu_comparator [print_cpu comparator $steps]
+    foreach stage {1 2} {
+        set low [ngspice_figure $comparator comp${stage}_low_v]
+        set high [ngspice_figure $comparator comp${stage}_high_v]
+        dict set parameters comp${stage}_offset_v [comparator_offset $low $high $::comparator_range]
+        puts [format "  comp%d: threshold between %+.5f and %+.5f V" $stage $low $high]
+    }
 
     # Stage-1 transfer nonlinearity. The transient that measures it costs several
     # minutes at slow, so the model takes none here and says so.
@@ -986,6 +1115,6 @@ proc block_parameters {header netlist folder root temperature supply} {
     dict set parameters nonlin1_k3 0
     puts "  nonlin1_k2 and nonlin1_k3 are 0: no transient of integ1 in this bench"
     model_parameters_check $parameters
-    puts [format "  blocks: network %.1f s, clock %.1f s of CPU" $cpu_network $cpu_clock]
+    puts [format "  blocks: network %.1f s, clock %.1f s, comparators %.1f s of CPU" $cpu_network $cpu_clock $cpu_comparator]
     return $parameters
 }

@@ -147,3 +147,8 @@ proc check_tail {fields folder} {
     set devices [tail_devices $elements xota]
     return [list [llength $devices] [tail_current [dict get $fields printed] xdut $devices]]
 }
+
+# Comparator offset from a threshold bracket and the bisection's range.
+proc check_comparator {fields folder} {
+    return [comparator_offset [dict get $fields low] [dict get $fields high] [dict get $fields range]]
+}

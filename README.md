@@ -101,9 +101,12 @@ the load, the noise from `.noise` of each integrator held in phase 2, and the
 length of phase 2 from the clock generator. The noise figures are estimates,
 because ngspice has no periodic noise analysis. The bench prints every
 parameter, writes them to `model.params` in its run folder and then prints the
-SNDR of a −6 dBFS sine at 2.93 kHz over 2¹⁶ samples. The charge-transfer
-nonlinearity and the comparators' offsets are not simulated and are set to zero,
-which the pending list holds.
+SNDR of a −6 dBFS sine at 2.93 kHz over 2¹⁶ samples. Each comparator's
+offset comes from a bisection of its threshold in a deck of the two comparators
+alone (nine trials of two clock periods over ±64 mV, which end within
+0.25 mV), with the sample's seed; that deck draws from the sample's
+distribution, not the macro's own devices. The charge-transfer nonlinearity is
+not simulated and is set to zero, which the pending list holds.
 
 With ideal parameters the model reads 89.0 dB at −6 dBFS, against 88.2 dB from
 the textbook in-band noise of second-order shaping of a single-bit quantizer at
@@ -260,7 +263,7 @@ samples ran 8 at a time on the 8 cores.
 |---|---|---|
 | One tracking run at slow, 126 cycles of the whole modulator | 25.6 min (1534 s), `signoff sim` of `track` at slow on 2026-12-23 | 10 min |
 | One offset sample at slow, a typical search and two windows at the corner, in two transients | about 150 s: two samples one at a time took 333 s, one of them restarted once, `signoff sim` of `offset` at slow on 2026-12-23 | 1 min |
-| One model sample at slow, block simulations and the model | 42 to 66 s over 20 samples, 8 at a time, `signoff sim` of `model` on 2026-12-23 | 1 min |
+| One model sample at slow, block simulations and the model | 83 s and 92 s for seeds 1 and 2, two at a time beside two other runs, `signoff sim` of `model` at slow on 2026-12-24 (the held-phase network 70 s and 80 s, the comparators 3.8 s and 2.5 s); 42 to 66 s over 20 samples, 8 at a time, on 2026-12-23 before the comparators were simulated | 1 min |
 | The whole `.ci/run` on a clean clone | 49.0 min wall on 8 cores (320 min of user CPU), commit b697f0e on 2026-12-23, with the sign-off configurations and the tests run side by side | 30 min |
 
 The offset search runs as one transient for each header, changing the code
