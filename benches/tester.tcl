@@ -12,7 +12,7 @@ fconfigure stdout -buffering line
 
 # The tester's record: 16 cycles skipped after reset, then 512 of Y at code 0
 # with both inputs at common mode. On the ideal 1-1 cascade (a = ca = d = 0.25,
-# c = 1) the sinc2 mean of 512 samples reads 41 offsets from -2.2 to +2.2 mV,
+# c = 1, worked in a short script outside the project) the sinc2 mean of 512 samples reads 41 offsets from -2.2 to +2.2 mV,
 # each from three starting states, within 0.037 mV, and 256 samples within
 # 0.15 mV, so 512 is the shortest power of two that resolves the 0.05 mV
 # that the trim search allows its measurement.

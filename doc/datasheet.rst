@@ -313,14 +313,14 @@ writes to its report.
      - ``linearity``, signoff sim, 2026-12-23
    * - SNDR at −6 dBFS in 10 kHz, worst of 20 seeds
      - ≥ 78 dB
-     - 80.79 / 80.69 / 80.16 dB
+     - 80.34 / 80.74 / 80.16 dB
      - model
-     - ``model``, signoff sim, 2026-12-23
+     - ``model``, signoff sim at 84d1d09, 2026-12-24, with the comparators' offsets
    * - The same SNDR, stretch goal
      - ≥ 84 dB, gates nothing
-     - 80.79 / 80.69 / 80.16 dB, missed
+     - 80.34 / 80.74 / 80.16 dB, missed
      - model
-     - ``model``, signoff sim, 2026-12-23
+     - ``model``, signoff sim at 84d1d09, 2026-12-24
    * - Agreement of the model's weighted DC tracking with the transistors'
      - ≤ 0.5 % FS
      - 0.0000 / 0.0784 / 0.1569 % FS
@@ -456,7 +456,9 @@ A tester sees only the outputs, so it reads the offset from Y:
 1. Set the code under test on TRIM[5:0] and tie both inputs to the common mode
    (0.6 V).
 2. Assert RST, and release it while CLK is high.
-3. Skip 16 cycles, then record Y over several thousand cycles, which is needed to resolve 0.05 mV.
+3. Skip 16 cycles, then record Y over at least 512 cycles, which resolves
+   0.05 mV on the ideal cascade (0.037 mV worst over offsets of ±2.2 mV). The
+   run on the transistors that checks this has not come through yet.
 4. Take the sinc² (triangular) weighted mean of the record, in which sample k
    of N carries the weight min(k + 1, N − k).
 5. Multiply it by the full scale VREFP − VREFN at the pins. The result is the
@@ -464,8 +466,9 @@ A tester sees only the outputs, so it reads the offset from Y:
 
 ``offset_from_output`` in ``tcl/offset.tcl`` does steps 4 and 5 and returns
 millivolts. Note that the testbenches measure the offset differently, from
-the drift of the first integrator's output, and the run that compares the two
-measurements has not been made yet.
+the drift of the first integrator's output; the run that compares the two
+measurements is built, and its first records stopped in ngspice before their
+end.
 
 The search
 ~~~~~~~~~~
@@ -546,6 +549,15 @@ the reasons given there.
    * - Row
      - Best figure
      - Reason
+   * - Decision race in the DAC (a fault, not a row)
+     - tracking 0.156 % FS at fast, 0.157 % FS from the model
+     - A new decision reaches the DAC gating while the reference switches are
+       still on, so the references swap under floating top plates (−0.24 V at
+       fast) and charge leaves the summing nodes. Both comparators clocked by
+       p1 removed it in a trial (0.0011 % FS at fast, coefficient error at
+       slow 0.130 %), but one of its tracking runs stopped in ngspice, so the
+       macro does not have it yet. The model does not carry the race, so its
+       SNDR at fast is not yet backed by the transistors.
    * - Input offset after trim
      - 0.322 mV, the worst counted sample (seed 11, slow)
      - Seed 17 at fast stops once with "timestep too small" at the CLK edge at

@@ -487,23 +487,36 @@ stage's DAC from their own sources in phase 1, so none of their rows sees it.
 The same run shows the reference switches still on 1.4 ns after the input
 switches turn on at the start of phase 1.
 
-Fix tried, not landed: a decision hold between the comparators and both
-integrators, one static latch a rail, open from about 12 ns after phase 1
-begins until phase 1 ends, with the first integrator's reference delay (one
-3 µA bias unit into 50 fF) as its open delay. Run over 44 cycles of the
-window (tracking deck by hand), the top plates stayed at 0.163 V or more at
-typical and 0.181 V or more at fast, and the stage-1 residual fell to
-0.0082 mV at typical and 0.0085 mV at fast. With the hold in the settle deck,
-``coefficient_integ1`` at slow read 0.129 % (``signoff sim`` of ``settle``).
-But the runs of the whole modulator with the hold stopped with "timestep too
-small" at CLK edges: with a transmission-gate input, at 23, 35 and 26 cycles
-(typical, fast, slow); with a clocked-inverter input, at 51 cycles at typical
-and, in ``signoff sim`` of ``track``, at 82 cycles at fast; with each CLK edge
-written as eight segments, at 2.25 cycles at fast, where all three of
+Two fixes were tried; neither is in the macro yet.
+
+A decision hold between the comparators and both integrators, one static latch
+a rail, open from about 12 ns after phase 1 begins until phase 1 ends, with the
+first integrator's reference delay (one 3 µA bias unit into 50 fF) as its open
+delay. Over 44 cycles of the window (tracking deck by hand) the top plates
+stayed at 0.163 V or more at typical and 0.181 V or more at fast, and the
+stage-1 residual fell to 0.0082 mV at typical and 0.0085 mV at fast. But the
+runs of the whole modulator with the hold stopped with "timestep too small" at
+CLK edges: with a transmission-gate input at 23, 35 and 26 cycles (typical,
+fast, slow); with a clocked-inverter input at 51 cycles at typical and, in
+``signoff sim`` of ``track``, at 82 cycles at fast; with each CLK edge written
+as eight segments, at 2.25 cycles at fast, where all three of
 ``ngspice_run``'s settings stopped. The same deck run by hand from the same
-files did not stop there, so the stops are not repeatable from the deck alone.
-Sign-off counts a run that printed a stop as failed, so the hold is kept out
-of the macro until its runs go through; the pending list holds the fault.
+files did not stop there, so these stops do not follow from the deck alone.
+
+Both comparators clocked by p1 instead of p2eb, with no device added: each
+then decides as phase 1 begins, when the first integrator's top plates are
+back on VCMI and the second integrator's reference switches are off. In
+``signoff sim`` of ``track`` on that circuit the tracking error at fast read
+0.0011 % FS (0.156 % before), the gap to the model 0.0000 % FS (0.157 %),
+\|k − 1\| 0.097 % (0.203 %), the stage-1 residual 0.0078 mV (0.417 mV) and the
+lowest top plate 0.181 V; at typical 0.0011 % FS, 0.0000 % FS, 0.093 %,
+0.0071 mV and 0.162 V. ``signoff sim`` of ``settle`` and ``startup`` at the
+three corners passed, with ``coefficient_integ1`` at slow 0.130 % (0.217 %
+before, against 0.2 %), so the slow corner's coefficient error was this race
+too. But the tracking run at slow stopped once with "timestep too small"
+(cause unrecorded) at 33.92 µs, 31 ns into a phase 2. Sign-off counts a run
+that printed a stop as failed, so the change waits until its runs are shown to
+go through; the pending list holds the fault.
 
 Comparator offsets in the model
 -------------------------------

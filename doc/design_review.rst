@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was drawn up, by reviewers who saw only
 the requirements and the plan. Each row below is a failing case that they showed,
 with the fix that the plan took and the run that covers it now. Rows R7 to R9 are
 cases from a second reading of the plan, checked against the first transistor
-circuits, and R10 to R15 come from the review of the first circuit that
-converted.
+circuits, R10 to R15 come from the review of the first circuit that
+converted, and R16 from a reading of the tracking run at fast after the first
+integrator was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -148,3 +149,17 @@ converted.
        tracking run averages 64 cycles instead of 128.
      - ``offset.trim_step_mv`` and ``offset.repeat_mv``; tests ``trim_*``;
        the README's CPU table.
+   * - R16
+     - A comparator's new decision reaches both integrators' DAC gating 0.3 to
+       0.4 ns after p2e falls, while the reference switches are still on
+       (they follow p2, and the first integrator's reference delay falls
+       4.7 ns after p2 at fast). A change of decision swaps the references
+       under floating top plates, which fall to −0.24 V at fast, and charge
+       leaves the summing nodes: the step that crosses zero is 1.0 mV larger,
+       and the stage-1 fit of the tracking run at fast leaves 0.417 mV rms.
+     - Can hide a loss of SNDR; the model misses it
+     - Not mended yet. Clocking both comparators by p1 removes it (0.0078 mV
+       rms at fast) but one of its three tracking runs stopped in ngspice;
+       a decision hold removed it too and stopped six of eight runs.
+     - ``track.top_min_v``, printed; the design note on decisions reaching
+       the DAC; the pending list.

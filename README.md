@@ -63,8 +63,8 @@ outputs; that run read every other row as the one of b697f0e.
 | Start-up, cycles after the supply is up | ≤ 16 | 6 / 9 / 9 | extracted | `startup` | met |
 | Charge-transfer deviation from a line | reported, for the model | 1031 / 925 / 1197 ppm of FS, gain error −0.036 / −0.048 / −0.035 % | extracted | `linearity` | printed |
 | Extracted integ1 alone: settling (integ1 configuration) | ≤ 150 ns | 101.8 / 136.6 / 94.9 ns | extracted | `settle` | met, DRC and LVS clean |
-| Model SNDR at −6 dBFS over 10 kHz, 20 seeds, worst | ≥ 78 dB | 80.79 / 80.69 / 80.16 dB | model | `model` | met |
-| The same, stretch goal | ≥ 84 dB | 80.79 / 80.69 / 80.16 dB | model | `model` | stretch, missed |
+| Model SNDR at −6 dBFS over 10 kHz, 20 seeds, worst | ≥ 78 dB | 80.34 / 80.74 / 80.16 dB, with the comparators' offsets (`signoff sim` of `model` at 84d1d09, 2026-12-24) | model | `model` | met |
+| The same, stretch goal | ≥ 84 dB | 80.34 / 80.74 / 80.16 dB, the same run | model | `model` | stretch, missed |
 | Model against transistors, weighted DC tracking | ≤ 0.5 % FS | 0.0000 / 0.0784 / 0.1569 % FS | model and extracted | `track` | met |
 | Combiner against the model, mismatched outputs | 0 | 0 of 35898 | RTL and model | `logic` | met |
 | Unknown output bits after reset | 0 | 0 | RTL | `logic` | met |
@@ -76,10 +76,20 @@ offset of a sample moves by up to about 0.3 mV, mostly through the mismatch of
 ota1's boost amplifiers while the sinks sit near the edge of saturation at fast
 (see the design notes), and a code leaves up to half a step of 0.44 mV.
 
-The model SNDR and its stretch row read the same in `signoff sim` of the model
-bench on 2026-12-23 and in that CI run, 20 samples a corner with integ1
-extracted, and the curves come from `make model-sweep` on the worst sample of
-the `signoff sim` run (fast, seed 10). CI runs every sample at every corner.
+The model SNDR and its stretch row come from `signoff sim` of the model bench
+at 84d1d09 on 2026-12-24, the first run with the comparators' offsets in the
+model, 20 samples a corner with integ1 extracted; the curves come from
+`make model-sweep` on the worst sample of the run of 2026-12-23 (fast, seed 10),
+which is the worst sample of this run too. CI runs every sample at every corner.
+
+The tracking figure at fast, its gap to the model and the coefficient error at
+slow carry a fault that is not mended yet: a comparator's new decision reaches
+the DAC gating while the reference switches are still on, so the references
+swap under floating top plates (R16 in the design review). With both
+comparators clocked by p1, the tracking error at fast read 0.0011 % FS, the gap
+0.0000 % FS and the coefficient error at slow 0.130 %, but one of those runs
+stopped in ngspice, so the change is not in the macro; the design notes give
+the runs.
 
 ### Model
 
@@ -213,8 +223,8 @@ tools or the flow's ihp-sg13g2 platform is not there.
 | `logic/` | the combiner's bench around the model and its Icarus reset test (`bench.sh`) |
 | `flow/` | the combiner's run through the stock OpenROAD flow and OpenSTA at the slow and fast corners (`run.sh`) |
 | `layout/integ1.tcl` | the first integrator drawn in Magic: the Cs1 and Ci1 units in one common-centroid array inside a ring of dummies, the trim units in a common-centroid block of their own, ota1 with its pairs interdigitated, both halves mirrored |
-| `tcl/` | the sinc² mean, the trim search and the offset measurement, which a tester can run, and the fits and netlist editing of the benches |
-| `benches/` | the testbenches, one for each figure of the specification, and `crossings.toml` for `make crossings` |
+| `tcl/` | the sinc² mean, the trim search and the offset measurement, which a tester can run, the whole-modulator run that the tracking and tester benches share, and the fits and netlist editing of the benches |
+| `benches/` | the testbenches, one for each figure of the specification, `crossings.toml` for `make crossings` and `tester.toml` for `make tester-offset` |
 
 ## Combiner logic
 
@@ -248,9 +258,22 @@ after the combiner's clock edge, and RST has a 20 ns bound of its own.
 that returns the offset in mV at a given TRIM code, so the same procedure runs
 on a tester and in the testbench. The testbench measures the drift of the first
 integrator. A tester sees only Y, so its measurement is `offset_from_output`: the
-sinc² mean of Y with both inputs at common mode, times the full scale. A record
-of several thousand cycles is needed to resolve 0.05 mV; the run that checks
-that both measurements agree is still on the pending list.
+sinc² mean of Y with both inputs at common mode, times the full scale. On the
+ideal 1-1 cascade (a = ca = d = 0.25, c = 1, worked in a short script outside
+the project), a sinc² mean of 512 samples after 16 reads 41 offsets from
+−2.2 to +2.2 mV, each from three starting states, within 0.037 mV, and 256
+samples within 0.15 mV; Y1 alone, a first-order bitstream, needs about 20 000
+samples for the same error.
+
+`make tester-offset` (outside CI, `benches/tester.toml`) compares the two on the
+transistors, two seeds at typical: the offset bench's drift at code 0, and the
+sinc² mean of Y over 512 cycles of the whole modulator at code 0 with both
+inputs at common mode, and holds the gap to 0.05 mV. Its first run, at
+84d1d09 on 2026-12-24, read 1.148 and 0.134 mV from the drift of seeds 1 and 2,
+but every one of the whole-modulator records stopped with "timestep too small"
+before its end (seed 1 at 70.0 µs with the gear method and 5.96 µs with the
+trapezoidal one, seed 2 at 35.3 µs and 41.9 µs), so no comparison came out of
+it, and the pending list holds the run.
 
 ## CPU time
 
