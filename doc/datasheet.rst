@@ -555,8 +555,8 @@ the reasons given there.
        still on, so the references swap under floating top plates (−0.24 V at
        fast) and charge leaves the summing nodes. Both comparators clocked by
        p1 removed it in a trial (0.0011 % FS at fast, coefficient error at
-       slow 0.130 %), but one of its tracking runs stopped in ngspice, so the
-       macro does not have it yet. The model does not carry the race, so its
+       slow 0.130 %), but its tracking run at slow stops in ngspice at the
+       same point in each of three runs, so the macro does not have it yet. The model does not carry the race, so its
        SNDR at fast is not yet backed by the transistors.
    * - Input offset after trim
      - 0.322 mV, the worst counted sample (seed 11, slow)

@@ -485,7 +485,12 @@ of decision, so the off top-plate switches conduct and charge leaves the
 summing nodes. The settle, offset and linearity benches drive the first
 stage's DAC from their own sources in phase 1, so none of their rows sees it.
 The same run shows the reference switches still on 1.4 ns after the input
-switches turn on at the start of phase 1.
+switches turn on at the start of phase 1. In the clean-clone ``.ci/run`` of
+eea986e the tracking bench's lowest top plate (``track.top_min_v``) read
+−0.259 / −0.276 / −0.243 V at typical / slow / fast, so the references swap
+under floating top plates at every corner; the charge that leaves the summing
+nodes is large only at fast, where the off switches conduct most (stage-1
+residual 0.035 / 0.009 / 0.417 mV in the same run).
 
 Two fixes were tried; neither is in the macro yet.
 
@@ -513,8 +518,9 @@ lowest top plate 0.181 V; at typical 0.0011 % FS, 0.0000 % FS, 0.093 %,
 0.0071 mV and 0.162 V. ``signoff sim`` of ``settle`` and ``startup`` at the
 three corners passed, with ``coefficient_integ1`` at slow 0.130 % (0.217 %
 before, against 0.2 %), so the slow corner's coefficient error was this race
-too. But the tracking run at slow stopped once with "timestep too small"
-(cause unrecorded) at 33.92 µs, 31 ns into a phase 2. Sign-off counts a run
+too. But the tracking run at slow stopped with "timestep too small" (cause
+unrecorded) at 33.92 µs, 31 ns into a phase 2, in each of three runs of
+``signoff sim`` of ``track`` at slow, so that stop repeats and can be traced. Sign-off counts a run
 that printed a stop as failed, so the change waits until its runs are shown to
 go through; the pending list holds the fault.
 

@@ -159,7 +159,8 @@ integrator was drawn.
        and the stage-1 fit of the tracking run at fast leaves 0.417 mV rms.
      - Can hide a loss of SNDR; the model misses it
      - Not mended yet. Clocking both comparators by p1 removes it (0.0078 mV
-       rms at fast) but one of its three tracking runs stopped in ngspice;
+       rms at fast) but its tracking run at slow stops in ngspice, the same
+       way in three runs;
        a decision hold removed it too and stopped six of eight runs.
      - ``track.top_min_v``, printed; the design note on decisions reaching
        the DAC; the pending list.

@@ -85,11 +85,13 @@ which is the worst sample of this run too. CI runs every sample at every corner.
 The tracking figure at fast, its gap to the model and the coefficient error at
 slow carry a fault that is not mended yet: a comparator's new decision reaches
 the DAC gating while the reference switches are still on, so the references
-swap under floating top plates (R16 in the design review). With both
+swap under floating top plates (R16 in the design review). The tracking
+bench prints the lowest top plate: −0.259 / −0.276 / −0.243 V in the
+clean-clone `.ci/run` of eea986e. With both
 comparators clocked by p1, the tracking error at fast read 0.0011 % FS, the gap
-0.0000 % FS and the coefficient error at slow 0.130 %, but one of those runs
-stopped in ngspice, so the change is not in the macro; the design notes give
-the runs.
+0.0000 % FS and the coefficient error at slow 0.130 %, but its tracking run at
+slow stops in ngspice at 33.92 µs in each of three runs, so the change is not
+in the macro; the design notes give the runs.
 
 ### Model
 
@@ -287,7 +289,7 @@ samples ran 8 at a time on the 8 cores.
 | One tracking run at slow, 126 cycles of the whole modulator | 25.6 min (1534 s), `signoff sim` of `track` at slow on 2026-12-23 | 10 min |
 | One offset sample at slow, a typical search and two windows at the corner, in two transients | about 150 s: two samples one at a time took 333 s, one of them restarted once, `signoff sim` of `offset` at slow on 2026-12-23 | 1 min |
 | One model sample at slow, block simulations and the model | 83 s and 92 s for seeds 1 and 2, two at a time beside two other runs, `signoff sim` of `model` at slow on 2026-12-24 (the held-phase network 70 s and 80 s, the comparators 3.8 s and 2.5 s); 42 to 66 s over 20 samples, 8 at a time, on 2026-12-23 before the comparators were simulated | 1 min |
-| The whole `.ci/run` on a clean clone | 49.0 min wall on 8 cores (320 min of user CPU), commit b697f0e on 2026-12-23, with the sign-off configurations and the tests run side by side | 30 min |
+| The whole `.ci/run` on a clean clone | 59.0 min wall on 8 cores (367 min of user CPU), commit eea986e on 2026-12-24, with two other ngspice runs on the machine for its first 20 minutes; 49.0 min (320 min of user CPU) for b697f0e on 2026-12-23 | 30 min |
 
 The offset search runs as one transient for each header, changing the code
 between windows of two cycles after one cycle of settling, and starts from the code that the nominal step
