@@ -1,7 +1,7 @@
 # The tester's offset from Y against the testbench's offset from the drift of U1
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {ngspice sinc2 coefficients netlist blocks model track offset} {
+foreach library {ngspice sinc2 track offset} {
     source [file join $root tcl $library.tcl]
 }
 

@@ -844,18 +844,16 @@ xcomp1 u1p u1n latch q1 q1b vdd 0 comparator
 xcomp2 u2p u2n latch q2 q2b vdd 0 comparator
 
 * outputs loaded as Y1 and Y2 are in the macro
-xwq1 q1 0 cparasitic c=23f
-xwq1b q1b 0 cparasitic c=15f
-xgq1p vdd q1 vdd vdd sg13_lv_pmos w=4.6u l=0.13u ad=1.56p as=1.56p pd=9.88u ps=9.88u
-xgq1n 0 q1 0 0 sg13_lv_nmos w=2.4u l=0.13u ad=0.82p as=0.82p pd=5.48u ps=5.48u
-xgq1bp vdd q1b vdd vdd sg13_lv_pmos w=4.6u l=0.13u ad=1.56p as=1.56p pd=9.88u ps=9.88u
-xgq1bn 0 q1b 0 0 sg13_lv_nmos w=2.4u l=0.13u ad=0.82p as=0.82p pd=5.48u ps=5.48u
-xwq2 q2 0 cparasitic c=23f
-xwq2b q2b 0 cparasitic c=15f
-xgq2p vdd q2 vdd vdd sg13_lv_pmos w=4.6u l=0.13u ad=1.56p as=1.56p pd=9.88u ps=9.88u
-xgq2n 0 q2 0 0 sg13_lv_nmos w=2.4u l=0.13u ad=0.82p as=0.82p pd=5.48u ps=5.48u
-xgq2bp vdd q2b vdd vdd sg13_lv_pmos w=4.6u l=0.13u ad=1.56p as=1.56p pd=9.88u ps=9.88u
-xgq2bn 0 q2b 0 0 sg13_lv_nmos w=2.4u l=0.13u ad=0.82p as=0.82p pd=5.48u ps=5.48u
+.subckt decision_load q qb vdd
+xwq q 0 cparasitic c=23f
+xwqb qb 0 cparasitic c=15f
+xgqp vdd q vdd vdd sg13_lv_pmos w=4.6u l=0.13u ad=1.56p as=1.56p pd=9.88u ps=9.88u
+xgqn 0 q 0 0 sg13_lv_nmos w=2.4u l=0.13u ad=0.82p as=0.82p pd=5.48u ps=5.48u
+xgqbp vdd qb vdd vdd sg13_lv_pmos w=4.6u l=0.13u ad=1.56p as=1.56p pd=9.88u ps=9.88u
+xgqbn 0 qb 0 0 sg13_lv_nmos w=2.4u l=0.13u ad=0.82p as=0.82p pd=5.48u ps=5.48u
+.ends decision_load
+xload1 q1 q1b vdd decision_load
+xload2 q2 q2b vdd decision_load
 
 .control
 * the first rusage prints nothing and starts the count
