@@ -11,12 +11,14 @@ xbias ibias vbp vcp vcn vbn vdd vss bias
 * stage 1
 xinteg1 vinp vinn vrefp vrefn u1p u1n y1 y1b trim0 trim1 trim2 trim3 trim4 trim5 rst
 + vcmo vcmi vbp vcp vcn vbn p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss integ1
-xcomp1 u1p u1n p2eb y1 y1b vdd vss comparator
+* Both comparators decide as phase 1 starts, on the held outputs, after every
+* reference switch has turned off with p2, so no decision reaches a DAC that is on.
+xcomp1 u1p u1n p1 y1 y1b vdd vss comparator
 
 * stage 2
 xinteg2 u1p u1n vrefp vrefn u2p u2n y1 y1b y2 y2b rst
 + vcmo vcmi vbp vcp vcn vbn p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss integ2
-xcomp2 u2p u2n p2eb y2 y2b vdd vss comparator
+xcomp2 u2p u2n p1 y2 y2b vdd vss comparator
 
 * noise-cancelling combiner, registered on p2 after both decisions
 xcombiner p2 rst y1 y2 vdd vss combiner
@@ -30,14 +32,14 @@ xwy1 y1 vss cparasitic c=20f
 xwy1b y1b vss cparasitic c=15f
 xwy2 y2 vss cparasitic c=15f
 xwy2b y2b vss cparasitic c=10f
-xwp1 p1 vss cparasitic c=60f
+xwp1 p1 vss cparasitic c=80f
 xwp1b p1b vss cparasitic c=60f
 xwp1e p1e vss cparasitic c=60f
 xwp1eb p1eb vss cparasitic c=20f
 xwp2 p2 vss cparasitic c=60f
 xwp2b p2b vss cparasitic c=60f
 xwp2e p2e vss cparasitic c=60f
-xwp2eb p2eb vss cparasitic c=30f
+xwp2eb p2eb vss cparasitic c=10f
 xwvbp vbp vss cparasitic c=20f
 xwvcp vcp vss cparasitic c=20f
 xwvcn vcn vss cparasitic c=20f
