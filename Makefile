@@ -6,7 +6,7 @@ GDS := build/layout/integ1.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all build model model-sweep plots test track track-doubled settle crossings tester-offset signoff layout layout-png clean
+.PHONY: all build model model-sweep plots test track track-doubled track-levels settle crossings tester-offset signoff layout layout-png clean
 
 all: build
 
@@ -45,6 +45,12 @@ track: build
 # tracking with the reference impedance doubled
 track-doubled: build
 	ELVOS_REF_OHMS=20 signoff sim $(CONFIG) track --corner tt --out build/signoff/track_doubled
+
+# tracking at nine DC levels across the range at typical, outside CI;
+# build/signoff/track_levels/spec/table.md has the figures
+LEVELS := -0.8,-0.6,-0.4,-0.2,0,0.2,0.4,0.501187,0.8
+track-levels: build layout
+	signoff sim $(CONFIG) track --corner tt --at level=$(LEVELS) -j 5 --out build/signoff/track_levels
 
 # first integrator layout, with EXTBlock added over the rppd bars after Magic
 layout:

@@ -85,10 +85,10 @@ xclkgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 clkgen
 xbias ibias vbp vcp vcn vbn vdd 0 bias
 xinteg1 vinp vinn vrefp vrefn u1p u1n y1 y1b trim trim trim trim trim trim rst
 + vcmo vcmi vbp vcp vcn vbn p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 integ1
-xcomp1 u1p u1n p2eb q1 q1b vdd 0 comparator
+xcomp1 u1p u1n p1 q1 q1b vdd 0 comparator
 xinteg2 u1p u1n vrefp vrefn u2p u2n y1 y1b q2 q2b rst
 + vcmo vcmi vbp vcp vcn vbn p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 integ2
-xcomp2 u2p u2n p2eb q2 q2b vdd 0 comparator
+xcomp2 u2p u2n p1 q2 q2b vdd 0 comparator
 
 .csparam tstop={tstop}
 

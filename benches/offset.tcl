@@ -126,7 +126,7 @@ xclkgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 clkgen
 xbias ibias vbp vcp vcn vbn vdd 0 bias
 xinteg1 vinp vinn vrefp vrefn u1p u1n y1 y1b trim0 trim1 trim2 trim3 trim4 trim5 rst
 + vcmo vcmi vbp vcp vcn vbn p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 integ1
-xcomp1 u1p u1n p2eb q1 q1b vdd 0 comparator
+xcomp1 u1p u1n p1 q1 q1b vdd 0 comparator
 xinteg2 u1p u1n vrefp vrefn u2p u2n y1 y1b y2 y2b rst
 + vcmo vcmi vbp vcp vcn vbn p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 integ2
 

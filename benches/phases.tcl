@@ -16,7 +16,7 @@ if {[lindex $rows end 0] < $end_time * (1.0 - 1e-6)} {
 
 # gaps, decision margin and gate levels
 set timing [reference_timing $rows [ngspice_figure $figures window_start_s]]
-foreach name {off_gap_ns on_gap_ns decision_margin_ns} {
+foreach name {off_gap_ns on_gap_ns integ1_on_ns decision_margin_ns} {
     puts [format "%s = %.3f" $name [dict get $timing $name]]
 }
 puts [format "decision_edges = %d" [dict get $timing decision_edges]]

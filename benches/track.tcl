@@ -12,17 +12,20 @@ fconfigure stdout -buffering line
 
 # record and input
 # A DC input of exactly half scale lets stage 1 idle in a period-4 pattern that the
-# sinc2 window averages exactly, which hides the second stage, so the level is -6 dBFS.
+# sinc2 window averages exactly, which hides the second stage, so the level is
+# -6 dBFS. The parameter level (in FS) sets another one for the sweep of levels.
 set settle_cycles 16
-set window_cycles 100
-set input_dbfs -6.0
-set input_fs [expr {pow(10.0, $input_dbfs / 20.0)}]
+set window_cycles 128
+set input_fs [expr {pow(10.0, -6.0 / 20.0)}]
+if {[info exists env(SIGNOFF_LEVEL)] && $env(SIGNOFF_LEVEL) ne ""} {
+    set input_fs $env(SIGNOFF_LEVEL)
+}
 set ref_ohms 10
 if {[info exists env(ELVOS_REF_OHMS)]} {
     set ref_ohms $env(ELVOS_REF_OHMS)
 }
 
-puts "track: x = $input_fs FS ($input_dbfs dBFS), reference behind $ref_ohms ohm"
+puts "track: x = $input_fs FS, reference behind $ref_ohms ohm"
 set run [track_run $header $netlist $folder $root $input_fs $settle_cycles $window_cycles $ref_ohms]
 dict with run {}
 

@@ -6,13 +6,13 @@
 #
 # The kit's models sometimes stop with "timestep too small" at a clock edge,
 # for some mismatch draws and corners and not others. Such a run is repeated
-# with the trapezoidal method, then with a larger gmin, and the log says so.
-# No tolerance is loosened, and any other failure stops the bench.
-proc ngspice_run {deck} {
-    set fallbacks [list {} {.option method=trap} {.option gmin=1e-10 itl4=50}]
+# with each extra option line of fallbacks in turn (the trapezoidal method, then
+# a larger gmin, unless the caller gives none), and the log says so. No
+# tolerance is loosened, and any other failure stops the bench.
+proc ngspice_run {deck {fallbacks {{.option method=trap} {.option gmin=1e-10 itl4=50}}}} {
     set original [read_text $deck]
     set attempt 0
-    foreach extra $fallbacks {
+    foreach extra [list {} {*}$fallbacks] {
         if {$extra ne ""} {
             puts "  [file tail $deck]: timestep too small, rerun with '$extra'"
             write_text $deck [regsub {\n\.end\s*$} $original "\n$extra\n.end\n"]

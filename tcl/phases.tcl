@@ -77,6 +77,7 @@ proc interval_union {intervals} {
 # of phase_columns, read from window_start on. Returns a dict in ns and V:
 # off_gap_ns, the least time from the last reference gate turning off to p1e
 # rising; on_gap_ns, the least time from p1 falling to the next gate turning on;
+# integ1_on_ns, the longest time from p1 falling to a first-integrator gate turning on;
 # decision_margin_ns, the least distance of a decision edge from any interval in
 # which a reference switch is on (negative inside one); gate_high_v and
 # gate_low_v, the extremes of every gate, and over_rail_mv, the furthest that one
@@ -119,6 +120,7 @@ proc reference_timing {rows window_start} {
 
     # intervals in which some reference switch is on, and the gate extremes
     set intervals {}
+    set first_stage {}
     set gate_high -1e9
     set gate_low 1e9
     set over_rail -1e9
@@ -126,7 +128,11 @@ proc reference_timing {rows window_start} {
         set level [expr {$kind eq "pmos" ? $high : $low}]
         foreach gate $gates {
             set values [dict get $columns $gate]
-            lappend intervals {*}[on_intervals $times $values $level $kind]
+            set found [on_intervals $times $values $level $kind]
+            lappend intervals {*}$found
+            if {$gate in {dpp dpn dnp dnn}} {
+                lappend first_stage {*}$found
+            }
             foreach value $values rail [dict get $columns vdd] {
                 set gate_high [expr {max($gate_high, $value)}]
                 set gate_low [expr {min($gate_low, $value)}]
@@ -150,13 +156,18 @@ proc reference_timing {rows window_start} {
         }
     }
 
-    # from each fall of p1 to the next reference turn-on
+    # from each fall of p1 to the next reference turn-on, of any switch and of
+    # the first integrator's
     set on_gaps {}
+    set first_delays {}
+    set first_union [interval_union $first_stage]
     foreach time [crossing_times $times [dict get $columns p1] $low fall] {
-        foreach interval $union {
-            if {[lindex $interval 1] > $time} {
-                lappend on_gaps [expr {[lindex $interval 0] - $time}]
-                break
+        foreach list {on_gaps first_delays} intervals [list $union $first_union] {
+            foreach interval $intervals {
+                if {[lindex $interval 1] > $time} {
+                    lappend $list [expr {[lindex $interval 0] - $time}]
+                    break
+                }
             }
         }
     }
@@ -180,7 +191,7 @@ proc reference_timing {rows window_start} {
         }
     }
 
-    if {[llength $off_gaps] == 0 || [llength $on_gaps] == 0} {
+    if {[llength $off_gaps] == 0 || [llength $first_delays] == 0} {
         error "the phases record shows no reference switch turning off before phase 1 and on after it"
     }
     if {[llength $margins] == 0} {
@@ -189,6 +200,7 @@ proc reference_timing {rows window_start} {
     return [dict create \
         off_gap_ns [expr {1e9 * [tcl::mathfunc::min {*}$off_gaps]}] \
         on_gap_ns [expr {1e9 * [tcl::mathfunc::min {*}$on_gaps]}] \
+        integ1_on_ns [expr {1e9 * [tcl::mathfunc::max {*}$first_delays]}] \
         decision_margin_ns [expr {1e9 * [tcl::mathfunc::min {*}$margins]}] \
         decision_edges [llength $margins] \
         gate_high_v $gate_high gate_low_v $gate_low \

@@ -138,7 +138,8 @@ eprint xelvos.xcombiner.y2o_d xelvos.xcombiner.y1o_d xelvos.xcombiner.y0o_d > ev
 .end
 }]
 
-    ngspice_run $deck
+    # A stop is a fault of the circuit or bench to be traced, so the run has no fallback.
+    ngspice_run $deck {}
     set figures [ngspice_figures [read_text [file join $folder track.log]]]
 
     # check that the transient reached its end
