@@ -327,15 +327,18 @@ proc strip_to {name x} {
 }
 
 # Devices of one side from x outwards, leftwards for the p side and mirrored for
-# the n side. Each spec is {pname nname w l nf ?joined?}.
+# the n side. Each spec is {pname nname w l nf ?joined? ?slot?}; a device is
+# centred in a slot wider than itself.
 proc pairs {type x gap specs} {
     set devices {}
     foreach spec $specs {
-        lassign $spec pname nname w l nf joined
+        lassign $spec pname nname w l nf joined slot
         set width [mos_width $type $l $nf]
-        lappend devices [list $pname $w $l $nf [expr {-$x - $width}] $joined]
-        lappend devices [list $nname $w $l $nf $x $joined]
-        set x [expr {$x + $width + $gap}]
+        if {$slot eq ""} { set slot $width }
+        set inner [expr {$x + ($slot - $width) / 2.0}]
+        lappend devices [list $pname $w $l $nf [expr {-$inner - $width}] $joined]
+        lappend devices [list $nname $w $l $nf $inner $joined]
+        set x [expr {$x + $slot + $gap}]
     }
     return $devices
 }
@@ -364,10 +367,12 @@ array set sw {
 array set logic {
     r1 {2 0.13 1}   r2 {2 0.13 1}   r3 {0.5 0.13 1}  r4 {0.5 0.13 1}  r5 {1 0.13 1}  r6 {0.5 0.13 1}
     t1 {6 2 1}      t2 {1 0.13 1}   t3 {1 0.13 1}    t4 {0.3 1 1}     t5 {0.3 1 1}
-    t6 {1 0.13 1}   t7 {0.5 0.13 1} delay 5.76
+    t6 {2 0.13 1}   t7 {1 0.13 1}   t8 {2 0.13 1}    t9 {1 0.13 1}    delay 5.76
     s1 {1 0.13 1}   s2 {1 0.13 1}   s3 {1 0.13 1}    s4 {1 0.13 1}    s5 {4 0.13 1}  s6 {2 0.13 1}
-    ap1 {1 0.13 1}  ap2 {1 0.13 1}  an1 {1 0.13 1}   an2 {1 0.13 1}   an3 {2.4 3 1}
-    bp3 {6 2 1}     bp1 {2 0.13 1}  bp2 {2 0.13 1}   bn1 {0.5 0.13 1} bn2 {0.5 0.13 1}
+    ap0 {1 0.13 1}  ap1 {1 0.13 1}  ap2 {1 0.13 1}   ap5 {0.3 1 1}
+    an0 {1 0.13 1}  an1 {1 0.13 1}  an2 {1 0.13 1}   an3 {2.4 3 1}    an4 {1 0.13 1}  an5 {1 0.13 1}
+    bp0 {2 0.13 1}  bp1 {2 0.13 1}  bp2 {2 0.13 1}   bp3 {6 2 1}      bp4 {2 0.13 1}  bp5 {1 0.13 1}
+    bn0 {0.5 0.13 1} bn1 {0.5 0.13 1} bn2 {0.5 0.13 1} bn5 {0.3 1 1}
 }
 
 array set trimsize {
@@ -723,104 +728,192 @@ proc draw_t1 {y} {
     return $y
 }
 
-# Bottom-plate switches and reference gating above the array
-set u1_top {{p1} {dnp dnn} {p2d} {y1 y1b} {vbn} {p2db} {sh}}
-set u1_bot {{botp} {botn} {vinp vinn} {vrefn} {dpp dpn} {map mcn} {mas mcs} {dnp dnn}}
-set u2_top {{p1b} {dpp dpn} {p2d} {y1 y1b} {vbp} {p2db} {shb}}
-set u2_bot {{botp} {botn} {vinp vinn} {vrefp} {dpp dpn} {mbs mds} {mbp mdp} {dnp dnn}}
-set u3_top {{p2b} {rst} {p2r} {p2rb} {dly} {p2db} {shb}}
-set u3_bot {{p2r} {p2rb} {dly} {p2db} {p2d} {shb} {mss} {sh}}
-set u4_top {{p2b} {rst} {p2r} {vbp} {p2rb} {dly} {p2db} {shb}}
-set u4_bot {{mr2} {p2r} {p2rb} {mts} {dly} {p2db} {p2d} {shb} {sh}}
+# Bottom-plate switches, reference gating and timing above the array
+#
+# Four rows from the top: timing PMOS (u4) and NMOS (u3), then switch and
+# gating PMOS (u2) and NMOS (u1). Each pair of rows is drawn by columns, a
+# PMOS over an NMOS in the same place.
 
-# List the finger widths of some entries of a size table.
-proc size_list {table parts} {
-    upvar #0 $table sizes
-    lmap part $parts { lindex [finger $sizes($part)] 0 }
+# Timing columns from the left: PMOS name, size, drain, source and gate, then
+# the same for the NMOS. The delay capacitor takes the NMOS place under mt1,
+# so dly stays next to the chain.
+set timing {
+    mr1 r1 mr2 VDD p2b     mr3 r3 p2r VSS p2b
+    mr2 r2 p2r mr2 rst     mr4 r4 p2r VSS rst
+    mr5 r5 p2rb VDD p2r    mr6 r6 p2rb VSS p2r
+    mt1 t1 mts VDD vbp     c_delay delay {} {} {}
+    mt2 t2 dly mts p2rb    mt3 t3 dly VSS p2rb
+    mt4 t4 dlyb VDD dly    mt5 t5 dlyb VSS dly
+    mt6 t6 p2d VDD dlyb    mt7 t7 p2d VSS dlyb
+    mt8 t8 p2db VDD p2d    mt9 t9 p2db VSS p2d
+    ms1 s1 shb VDD p2r     ms3 s3 shb mss p2r
+    ms2 s2 shb VDD p2db    ms4 s4 mss VSS p2db
+    ms5 s5 sh VDD shb      ms6 s6 sh VSS shb
+}
+
+# Switch and gating columns of the p half from the middle outwards: PMOS names
+# in both halves, size, drain, source and gate, then the same for the NMOS. The
+# p2d and p2db gates sit innermost, because those tracks cross both halves.
+set gating {
+    mbp1 mdp1 bp1 mbp mbk p2db      mbn1 mdn1 bn1 dnp VSS p2db
+    map1 mcp1 ap1 dpp VDD p2d       man1 mcn1 an1 mak map p2d
+    map0 mcp0 ap0 dpp VDD p2        man0 mcn0 an0 dpp mak p2
+    mbp0 mdp0 bp0 mbk mbs p2b       mbn0 mdn0 bn0 dnp VSS p2b
+    mbp2 mdp2 bp2 dnp mbp y1        mbn2 mdn2 bn2 dnp VSS y1
+    map2 mcp2 ap2 dpp VDD y1        man2 mcn2 an2 map mas y1
+    mbp3 mdp3 bp3 mbs VDD vbp       man3 mcn3 an3 mas VSS vbn
+    mbp4 mdp4 bp4 mbs VDD hnp       man4 mcn4 an4 mas VSS hpp
+    map5 mcp5 ap5 hpp VDD dpp       man5 mcn5 an5 hpp VSS dpp
+    mbp5 mdp5 bp5 hnp VDD dnp       mbn5 mdn5 bn5 hnp VSS dnp
+    mrpp mrpn ref_p botp vrefp dpp  mrnp mrnn ref_n botp vrefn dnp
+    mipp mipn in_p vinp botp p1b    minp minn in_n vinp botp p1
+}
+
+# p half nets and their n half mirrors
+set n_half {
+    botp botn  vinp vinn  dpp dpn  dnp dnn  y1 y1b  hpp hpn  hnp hnn
+    mak mck    map mcn    mas mcs  mbk mdk  mbp mdp mbs mds
+}
+
+set u1_top {{p2db} {sh} {p2d} {p2} {p2b} {p1} {y1 y1b} {vbn} {hpp hpn} {dpp dpn} {dnp dnn}}
+set u1_bot {{dpp dpn} {dnp dnn} {hpp hpn} {hnp hnn} {mak mck} {map mcn} {mas mcs} {botp} {botn} {vinp vinn} {vrefn}}
+set u2_top {{p1b} {p2b} {p2} {y1 y1b} {vbp} {p2db} {shb} {p2d} {hnp hnn} {dpp dpn} {dnp dnn}}
+set u2_bot {{dpp dpn} {dnp dnn} {hpp hpn} {hnp hnn} {mbk mdk} {mbp mdp} {mbs mds} {botp} {botn} {vinp vinn} {vrefp}}
+set u3_top {{p2b} {rst} {p2r} {shb} {p2db} {p2d} {p2rb} {dlyb} {dly}}
+set u3_bot {{dly} {dlyb} {p2rb} {mss} {shb} {p2r} {p2d} {p2db} {sh}}
+set u4_top {{p2b} {rst} {p2r} {vbp} {shb} {p2db} {p2d} {p2rb} {dlyb} {dly}}
+set u4_bot {{dly} {dlyb} {mts} {p2rb} {mr2} {p2r} {p2d} {p2db} {shb} {sh}}
+
+# Look a part up in the logic sizes, then in the switch sizes.
+proc size_of {part} {
+    global logic sw
+    if {[info exists logic($part)]} { return $logic($part) }
+    return $sw($part)
+}
+
+# Give the outer width of a device from its size entry.
+proc outer {type size} {
+    lassign [finger $size] w l nf
+    mos_width $type $l $nf
+}
+
+# Give a device spec centred in a column.
+proc centred {type name size left width} {
+    lassign [finger $size] w l nf
+    list $name $w $l $nf [expr {$left + ($width - [mos_width $type $l $nf]) / 2.0}] 1
+}
+
+# Give the name of a p half net in the n half.
+proc mirrored {net} {
+    global n_half
+    if {[dict exists $n_half $net]} { return [dict get $n_half $net] }
+    return $net
+}
+
+# Wire a one-finger device: drain, source or a supply tie, and gate.
+proc connect {name a b g chan {cols {0 1}}} {
+    lassign $cols ia ib
+    sd $name $ia $a $chan.b
+    if {$b in {VDD VSS}} { tie $name $ib } else { sd $name $ib $b $chan.b }
+    gate $name $g $chan.t
 }
 
 proc draw_upper {ybottom} {
-    global sw logic u1_top u1_bot u2_top u2_bot u3_top u3_bot u4_top u4_bot
-    set w1 [tcl::mathfunc::max {*}[size_list sw {in_n ref_n join_n}] {*}[size_list logic {an1 an2 an3 bn1 bn2}]]
-    set w2 [tcl::mathfunc::max {*}[size_list sw {in_p ref_p join_p}] {*}[size_list logic {ap1 ap2 bp3 bp1 bp2}]]
-    set w3 [tcl::mathfunc::max {*}[size_list logic {r3 r4 r6 t3 t5 t7 s3 s4 s6}]]
-    set w4 [tcl::mathfunc::max {*}[size_list logic {r1 r2 r5 t1 t2 t4 t6 s1 s2 s5}]]
-    set y [expr {$ybottom + [row_height $u1_top $u1_bot $w1] + [row_height $u2_top $u2_bot $w2] \
-        + [row_height $u3_top $u3_bot $w3] + [row_height $u4_top $u4_bot $w4] + 1.5}]
+    global sw logic timing gating upper_x u1_top u1_bot u2_top u2_bot u3_top u3_bot u4_top u4_bot
+
+    # row heights from the widest finger of each row
+    set tall [dict create u1 [lindex [finger $sw(join_n)] 0] u2 [lindex [finger $sw(join_p)] 0]]
+    foreach {pname ppart pa pb pg nname npart na nb ng} $timing {
+        dict lappend tall u4 [lindex [finger $logic($ppart)] 0]
+        if {$nname ne "c_delay"} { dict lappend tall u3 [lindex [finger $logic($npart)] 0] }
+    }
+    foreach {pp pn ppart pa pb pg np nn npart na nb ng} $gating {
+        dict lappend tall u2 [lindex [finger [size_of $ppart]] 0]
+        dict lappend tall u1 [lindex [finger [size_of $npart]] 0]
+    }
+    set y [expr {$ybottom + 1.5}]
+    foreach name {u1 u2 u3 u4} {
+        set maxw [tcl::mathfunc::max {*}[dict get $tall $name]]
+        set y [expr {$y + [row_height [set ${name}_top] [set ${name}_bot] $maxw]}]
+    }
     set ytop $y
 
-    # timing: p2r = p2b and not rst, the delayed phase p2d and the plate share sh
-    set nmos {}
-    set x -14.0
-    foreach {name part} {mr3 r3 mr4 r4 mr6 r6 mt3 t3 mt5 t5 mt7 t7 ms3 s3 ms4 s4 ms6 s6} {
-        lassign [finger $logic($part)] w l nf
-        lappend nmos [list $name $w $l $nf $x 1]
-        set x [expr {$x + [mos_width nmos $l $nf] + 1.2}]
+    # timing columns, centred on the last two stages of the delay chain
+    set gap 1.0
+    set x 0.0
+    foreach {pname ppart pa pb pg nname npart na nb ng} $timing {
+        set width [outer pmos $logic($ppart)]
+        if {$nname eq "c_delay"} {
+            set width [expr {max($width, $logic(delay) + 5.4)}]
+        } else {
+            set width [expr {max($width, [outer nmos $logic($npart)])}]
+        }
+        set slot($pname) [list $x $width]
+        set x [expr {$x + $width + $gap}]
     }
+    foreach name {mt6 mt8} {
+        lassign $slot($name) left width
+        lappend middle [expr {$left + $width + $gap / 2.0}]
+    }
+    set shift [snap [expr {-([lindex $middle 0] + [lindex $middle 1]) / 2.0}]]
     set pmos {}
-    set x -16.0
-    foreach {name part} {mr1 r1 mr2 r2 mr5 r5 mt1 t1 mt2 t2 mt4 t4 mt6 t6 ms1 s1 ms2 s2 ms5 s5} {
-        lassign [finger $logic($part)] w l nf
-        lappend pmos [list $name $w $l $nf $x 1]
-        set x [expr {$x + [mos_width pmos $l $nf] + 1.0}]
-    }
-    set y [row u4 pmos vdd $y $u4_top $u4_bot $pmos]
-    set y [row u3 nmos vss $y $u3_top $u3_bot $nmos]
-    foreach {name a b g} {
-        mr1 mr2 VDD p2b  mr2 p2r mr2 rst  mr5 p2rb VDD p2r  mt1 mts VDD vbp  mt2 dly mts p2rb
-        mt4 p2db VDD dly  mt6 p2d VDD p2db  ms1 shb VDD p2r  ms2 shb VDD p2db  ms5 sh VDD shb
-        mr3 p2r VSS p2b  mr4 p2r VSS rst  mr6 p2rb VSS p2r  mt3 dly VSS p2rb  mt5 p2db VSS dly
-        mt7 p2d VSS p2db  ms3 shb mss p2r  ms4 mss VSS p2db  ms6 sh VSS shb
-    } {
-        set chan [expr {$name in {mr1 mr2 mr5 mt1 mt2 mt4 mt6 ms1 ms2 ms5} ? "u4" : "u3"}]
-        sd $name 0 $a $chan.b
-        if {$b in {VDD VSS}} { tie $name 1 } else { sd $name 1 $b $chan.b }
-        gate $name $g $chan.t
+    set nmos {}
+    foreach {pname ppart pa pb pg nname npart na nb ng} $timing {
+        lassign $slot($pname) left width
+        set left [expr {$left + $shift}]
+        set slot($pname) [list $left $width]
+        lappend pmos [centred pmos $pname $logic($ppart) $left $width]
+        if {$nname ne "c_delay"} { lappend nmos [centred nmos $nname $logic($npart) $left $width] }
     }
 
-    # switches and gating, p half on the left
-    set specs {}
-    foreach {pname nname table part} {minp minn sw in_n mrnp mrnn sw ref_n man1 mcn1 logic an1
-            man2 mcn2 logic an2 man3 mcn3 logic an3 mbn1 mdn1 logic bn1 mbn2 mdn2 logic bn2} {
-        upvar #0 $table sizes
-        lassign [finger $sizes($part)] w l nf
-        lappend specs [list $pname $nname $w $l $nf]
+    # spines in the gaps after their columns; the capacitor to the right of its column
+    foreach {net name} {p2rb mr5 dlyb mt4 p2d mt6 p2db mt8 shb ms2 sh ms5} {
+        lassign $slot($name) left width
+        set upper_x($net) [expr {$left + $width + $gap / 2.0}]
     }
-    lassign [finger $sw(join_n)] w l nf
-    set wj [mos_width nmos $l $nf]
-    set nmos [pairs nmos [expr {$wj / 2.0 + 1.5}] 1.5 $specs]
-    lappend nmos [list mjn $w $l $nf [expr {-$wj / 2.0}] 1]
-    set specs {}
-    foreach {pname nname table part} {mipp mipn sw in_p mrpp mrpn sw ref_p map1 mcp1 logic ap1
-            map2 mcp2 logic ap2 mbp3 mdp3 logic bp3 mbp1 mdp1 logic bp1 mbp2 mdp2 logic bp2} {
-        upvar #0 $table sizes
-        lassign [finger $sizes($part)] w l nf
-        lappend specs [list $pname $nname $w $l $nf]
+    lassign $slot(mt1) left width
+    set upper_x(delay) [expr {$left + $width - $logic(delay) / 2.0 - 3.3}]
+
+    set y [row u4 pmos vdd $y $u4_top $u4_bot $pmos]
+    set y [row u3 nmos vss $y $u3_top $u3_bot $nmos]
+    foreach {pname ppart pa pb pg nname npart na nb ng} $timing {
+        connect $pname $pa $pb $pg u4
+        if {$nname ne "c_delay"} { connect $nname $na $nb $ng u3 }
     }
-    lassign [finger $sw(join_p)] w l nf
-    set wj [mos_width pmos $l $nf]
-    set pmos [pairs pmos [expr {$wj / 2.0 + 1.5}] 1.5 $specs]
-    lappend pmos [list mjp $w $l $nf [expr {-$wj / 2.0}] 1]
+
+    # switch and gating columns, the widest device of each setting the pitch
+    lassign [finger $sw(join_p)] wp lp nfp
+    lassign [finger $sw(join_n)] wn ln nfn
+    set start [expr {[mos_width pmos $lp $nfp] / 2.0 + 1.5}]
+    set x $start
+    set pspecs {}
+    set nspecs {}
+    foreach {pp pn ppart pa pb pg np nn npart na nb ng} $gating {
+        set psize [size_of $ppart]
+        set nsize [size_of $npart]
+        set width [expr {max([outer pmos $psize], [outer nmos $nsize])}]
+        lappend pspecs [list $pp $pn {*}[finger $psize] 1 $width]
+        lappend nspecs [list $np $nn {*}[finger $nsize] 1 $width]
+        set edge($np) [expr {$x + $width}]
+        set x [expr {$x + $width + 1.5}]
+    }
+    foreach {net name} {dnp man2 dpp man3 hpp man4 hnp man5} {
+        set upper_x($net) [expr {$edge($name) + 0.75}]
+    }
+    # p2 and p2b join the two gating rows beside the first column, so their long
+    # tracks to the corridor run in one channel only.
+    set upper_x(p2) [expr {-$edge(mbn1) - 0.75}]
+    set upper_x(p2b) [expr {$edge(mbn1) + 0.75}]
+    set pmos [pairs pmos $start 1.5 $pspecs]
+    lappend pmos [list mjp $wp $lp $nfp [expr {-[mos_width pmos $lp $nfp] / 2.0}] 1]
+    set nmos [pairs nmos $start 1.5 $nspecs]
+    lappend nmos [list mjn $wn $ln $nfn [expr {-[mos_width nmos $ln $nfn] / 2.0}] 1]
     set y [row u2 pmos vdd $y $u2_top $u2_bot $pmos]
     set y [row u1 nmos vss $y $u1_top $u1_bot $nmos]
-    foreach {p n chan a b g gn} {
-        minp minn u1 bot vin p1 p1     mrnp mrnn u1 bot vrefn dn dn   man1 mcn1 u1 dp am p2d p2d
-        man2 mcn2 u1 am as y1 y1b      man3 mcn3 u1 as VSS vbn vbn    mbn1 mdn1 u1 dn VSS p2db p2db
-        mbn2 mdn2 u1 dn VSS y1 y1b
-        mipp mipn u2 bot vin p1b p1b   mrpp mrpn u2 bot vrefp dp dp   map1 mcp1 u2 dp VDD p2d p2d
-        map2 mcp2 u2 dp VDD y1 y1b     mbp3 mdp3 u2 bs VDD vbp vbp    mbp1 mdp1 u2 bm bs p2db p2db
-        mbp2 mdp2 u2 dn bm y1 y1b
-    } {
-        foreach {name side gnet} [list $p p $g $n n $gn] {
-            set names [dict create bot bot$side vin vin$side dn dn$side dp dp$side \
-                am [expr {$side eq "p" ? "map" : "mcn"}] as [expr {$side eq "p" ? "mas" : "mcs"}] \
-                bs [expr {$side eq "p" ? "mbs" : "mds"}] bm [expr {$side eq "p" ? "mbp" : "mdp"}] \
-                vrefn vrefn vrefp vrefp]
-            lassign [expr {$side eq "p" ? {0 1} : {1 0}}] ia ib
-            sd $name $ia [dict get $names $a] $chan.b
-            if {$b in {VDD VSS}} { tie $name $ib } else { sd $name $ib [dict get $names $b] $chan.b }
-            if {$gnet in {dn dp}} { set gnet [dict get $names $gnet] }
-            gate $name $gnet $chan.t
+    foreach {pp pn ppart pa pb pg np nn npart na nb ng} $gating {
+        foreach {p n a b g chan} [list $pp $pn $pa $pb $pg u2 $np $nn $na $nb $ng u1] {
+            connect $p $a $b $g $chan
+            connect $n [mirrored $a] [mirrored $b] [mirrored $g] $chan {1 0}
         }
     }
     sd mjn 0 botp u1.b
@@ -993,10 +1086,7 @@ proc draw_trim_logic {y} {
             tpmos_ga gb$bit VDD p2r tp        tpmos_gb gb$bit VDD trim$bit tp \
             tpmos_inv g$bit VDD gb$bit tp     tpmos_hn bn$bit vcmo g$bit tp \
             tpmos_ln bn$bit $low_n gb$bit tp] {
-            set dname ${name}_$bit
-            sd $dname 0 $a $chan.b
-            if {$b in {VDD VSS}} { tie $dname 1 } else { sd $dname 1 $b $chan.b }
-            gate $dname $g $chan.t
+            connect ${name}_$bit $a $b $g $chan
         }
     }
     return $y
@@ -1103,6 +1193,7 @@ array set corridor {
     vcmo,l -108.2 vt5,l -109.0  vt7,l -109.8
     vss,r 102.0   vdd,r 103.5   p1,r 105.0    p1b,r 105.8   p2b,r 106.6   vcmi,r 107.4
     vcmo,r 108.2  vt5,r 109.0   vt7,r 109.8   vrefp,r 110.6 vrefn,r 111.4
+    p2,r 112.2
 }
 
 # Label a port on an end of its spine or on its track.
@@ -1160,11 +1251,10 @@ foreach side {p n} sign {-1 1} {
     spine out$side $xb {o7.b} $yb
 }
 
-# delay capacitor beside the timing rows
+# delay capacitor in its column of the timing rows
 set ydly [expr {([ytap u3] + [ytap u4]) / 2.0}]
-set xdly [expr {39.07 - $logic(delay) / 2.0}]
-cap c_delay $logic(delay) $xdly $ydly
-lassign [cap_terms $logic(delay) $xdly $ydly] xt yt xb yb
+cap c_delay $logic(delay) $upper_x(delay) $ydly
+lassign [cap_terms $logic(delay) $upper_x(delay) $ydly] xt yt xb yb
 spine dly $xt {u3.t u3.b u4.t u4.b} $yt
 strip_to u3 $xb
 vwire metal4 $xb $yb [ytap u3] 0.3
@@ -1210,17 +1300,23 @@ spine cmfb -1 {o6.t o7.b}
 # switches and timing above the array
 spine vinp -40 {u1.b u2.b} $ytop
 spine vinn 40 {u1.b u2.b} $ytop
-spine dpp -45 {u1.b u2.b u2.t}
-spine dpn 45 {u1.b u2.b u2.t}
-spine dnp -50 {u1.t u1.b u2.b}
-spine dnn 50 {u1.t u1.b u2.b}
 spine y1 -58 {u1.t u2.t} $ytop
 spine y1b 58 {u1.t u2.t} $ytop
-spine p2d -2 {u1.t u2.t u3.b u4.b}
-spine p2db 2 {u1.t u2.t u3.t u3.b u4.t u4.b}
-spine sh -9 {u1.t u3.b u4.b}
-spine shb 9 {u2.t u3.t u3.b u4.t u4.b}
-spine p2rb 12 {u3.t u3.b u4.t u4.b}
+foreach {net mate chans} {
+    dpp dpn {u1.t u1.b u2.b u2.t}  dnp dnn {u1.t u1.b u2.b u2.t}
+    hpp hpn {u1.t u1.b u2.b}       hnp hnn {u1.b u2.b u2.t}
+} {
+    spine $net [expr {-$upper_x($net)}] $chans
+    spine $mate $upper_x($net) $chans
+}
+foreach {net chans} {
+    p2d {u1.t u2.t u3.t u3.b u4.t u4.b}  p2db {u1.t u2.t u3.t u3.b u4.t u4.b}
+    dlyb {u3.t u3.b u4.t u4.b}           p2rb {u3.t u3.b u4.t u4.b}
+    sh {u1.t u3.b u4.b}                  shb {u2.t u3.t u3.b u4.t u4.b}
+    p2 {u1.t u2.t}                       p2b {u1.t u2.t u3.t}
+} {
+    spine $net $upper_x($net) $chans
+}
 
 # trim
 foreach key [array names trimbus b*] {
@@ -1266,6 +1362,7 @@ foreach net {vcmo vt5 vt7} { spine $net $corridor($net,l) {tp.b tn.b g} }
 spine p1 $corridor(p1,r) {o7.t u1.t} $ytop
 spine p1b $corridor(p1b,r) {o8.t u2.t} $ytop
 spine p2b $corridor(p2b,r) {o8.t u3.t u4.t} $ytop
+spine p2 $corridor(p2,r) {o7.t u1.t}
 spine vrefp $corridor(vrefp,r) [list u2.b [ladder_chan vrefp]] $ytop
 spine vrefn $corridor(vrefn,r) [list u1.b [ladder_chan vrefn]] $ytop
 set ends {}
