@@ -167,9 +167,11 @@ proc session_start {name header max_step} {
     set channel [pipe_open [session_deck $header $name] "tran 1n $stop 0 $max_step"]
     set session($name,channel) $channel
 
-    # Find the operating point by a transient alone. Source stepping can settle on
-    # a state with U1 at the rail, from which the CMFB needs many cycles to recover.
-    pipe_command $channel [list "save v(u1p) v(u1n)" "optran 0 0 0 100n 10u 0"]
+    # Find the operating point by a transient alone, with the supplies ramped from
+    # zero over 2 us as at power-up. Source stepping can settle on a state with U1
+    # at the rail, from which the CMFB needs many cycles to recover, and with the
+    # supplies stepped the first time point failed for one sample of 20 at typical.
+    pipe_command $channel [list "save v(u1p) v(u1n)" "optran 0 0 0 100n 10u 2u"]
 
     # first read after settling
     set time [read_time 0]
