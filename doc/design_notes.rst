@@ -492,7 +492,7 @@ under floating top plates at every corner; the charge that leaves the summing
 nodes is large only at fast, where the off switches conduct most (stage-1
 residual 0.035 / 0.009 / 0.417 mV in the same run).
 
-Two fixes were tried; neither is in the macro yet.
+Two fixes were tried first.
 
 A decision hold between the comparators and both integrators, one static latch
 a rail, open from about 12 ns after phase 1 begins until phase 1 ends, with the
@@ -522,7 +522,70 @@ too. But the tracking run at slow stopped with "timestep too small" (cause
 unrecorded) at 33.92 µs, 31 ns into a phase 2, in each of three runs of
 ``signoff sim`` of ``track`` at slow, so that stop repeats and can be traced. Sign-off counts a run
 that printed a stop as failed, so the change waits until its runs are shown to
-go through; the pending list holds the fault.
+go through.
+
+Fix: both comparators are clocked by p1, and every reference switch of the
+first integrator turns off with p2 itself instead of through its reference
+delay (next entry). A decision then changes 3.1 ns or more away from any
+interval in which a reference switch of either integrator is on, on the
+extracted integ1 at every corner (``phases`` deck, ``decision_margin_ns``). In ``signoff sim`` of ``track`` at typical with
+the schematic integ1, at −0.8, 0.2 and 0.501187 FS, the lowest top plate read
++0.040, +0.096 and +0.076 V, against −0.259 V before, and the stage-1
+residual 0.0072, 0.0056 and 0.0051 mV. The row ``top_plate_floor`` holds the
+lowest top plate of the tracking run at −0.1 V or above. The ``leak`` deck
+shows why that level: the two off switches at a top plate (12 µm of NMOS)
+leak 0.18 µA at −0.1 V at fast (110 ppm of the full-scale charge of Cs1 for
+each ns below ground), against 14 µA at −0.26 V (8850 ppm a ns).
+
+Reference switches still on when phase 1 starts
+-----------------------------------------------
+
+On the extracted integ1 the first integrator's reference switches turned off
+through the reference delay, whose output inverter (0.3 µm over 1 µm) drove
+33 fF of wire on p2db, so p2d fell 7.2 to 7.4 ns after p2 at slow and 4.8 ns at
+fast, after p1e rose. For up to 2.7 ns a cycle a reference switch was on with
+the input switches, which tied VREFP and VREFN to VINP and VINN through Cs1's
+plates. Each reference gate was also pulled one way by a single 3 µA bias unit,
+so the switches' Cgd pushed dnn to 1.244 V with a 1.14 V supply and p2db to
+−0.107 V.
+
+Cause: the turn-off and the turn-on of every reference switch shared the one
+delayed phase, whose slow inverter was sized for the schematic's wire
+estimates.
+
+Fix: each gate of the first integrator's DAC takes p2 (or p2b) as a third input,
+dpp = nand(p2, p2d, y1) and dnp = nor(p2b, p2db, y1), so the delay sets only
+the turn-on. The delay's weak inverter now drives one gate (dlyb), and two
+inverters of 2 µm and 1 µm drive p2d and p2db. Once a gate's ramp has turned
+its switch well on, a sense inverter (threshold near 0.35 V for a PMOS gate and
+0.8 V for an NMOS gate) enables a 1 µm or 2 µm hold device across the bias
+unit, and the series p2 device releases it at the end of the phase. The
+layout was redrawn with the delay chain in one place, which cut the wire on
+dly from about 30 fF to 8.2 fF and on p2db from 33 fF to 19 fF. On the
+extracted integ1 the ``phases`` deck reads, at typical, slow and fast, the last
+reference switch off 2.92, 3.79 and 2.61 ns before p1e rises, the first one on
+3.48, 4.60 and 3.01 ns after p1 falls (the second integrator's, which follow
+p2), the first integrator's first one on 15.0, 18.5 and 12.9 ns after p1
+falls, and no gate more than 18.8 mV past a rail. The rows
+``reference_off_gap``, ``reference_on_gap`` and ``decision_margin`` hold each
+at 1 ns or more, and the planted fault ``reference_gate_delayed`` (the third
+inputs wired to p2d and p2db in the schematic and the layout) reads
+0.75 to 0.89 ns and fails the first.
+
+Operating point of an offset session
+------------------------------------
+
+After the gating change, the typical search of seed 11 failed in the
+first time point of its operating-point transient (``optran`` with the
+supplies stepped), naming vdd_bench, in every restart (``signoff sim`` of
+``offset`` at fast, 20 samples). With each hold device of the new gating
+switched off, or with cshunt 1.1 fF or 0.9 fF instead of 1 fF, or a first step
+of 90 ns instead of 100 ns, the same deck found its operating point, so no one
+device is the cause and the failure hangs on the start of the transient.
+
+Fix: the operating-point transient ramps the supplies from zero over 2 µs, as
+the macro powers up. All 20 samples' typical decks then found their operating
+point, where seed 11 failed with the supplies stepped.
 
 Comparator offsets in the model
 -------------------------------
