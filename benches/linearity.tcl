@@ -17,45 +17,22 @@ set first_cycle 4
 set period 390.625e-9
 
 # One step a cycle, with no reset between steps, so the narrow reset switches
-# play no part. Each input changes in the phase 2 before its step, while the
-# input switches are open, and each decision early in its own phase 1. U1 is
-# read late in every phase 1, and a step is the difference of two reads.
-set vinp [list "0 {vcm+([lindex $steps 0 0])*half}"]
-set vinn [list "0 {vcm-([lindex $steps 0 0])*half}"]
-set level [expr {[lindex $steps 0 1] > 0 ? "vdd" : "0"}]
-set y1 [list "0 {$level}"]
-set y1b [list "0 {[expr {$level eq "vdd" ? "0" : "vdd"}]}"]
-set rst "0 {vdd} {$first_cycle*period+100n} {vdd} {$first_cycle*period+101n} 0"
+# play no part. U1 is read late in every phase 1, and a step is the difference
+# of two reads.
 set reads {}
-set previous [lindex $steps 0]
 for {set index 0} {$index <= [llength $steps]} {incr index} {
     set cycle [expr {$first_cycle + $index}]
     lappend reads [format "meas tran read%d find u1 at=%.6g" $index [expr {$cycle * $period + 185e-9}]]
-    if {$index == [llength $steps]} {
-        break
+    if {$index < [llength $steps]} {
+        lappend reads [format "meas tran input%d find vin at=%.6g" $index [expr {$cycle * $period + 185e-9}]]
     }
-    lappend reads [format "meas tran input%d find vin at=%.6g" $index [expr {$cycle * $period + 185e-9}]]
-    lassign [lindex $steps $index] x y
-    lassign $previous x0 y0
-    if {$index > 0} {
-        set change "[expr {$cycle - 0.25}]*period"
-        lappend vinp "{$change} {vcm+($x0)*half} {$change+1n} {vcm+($x)*half}"
-        lappend vinn "{$change} {vcm-($x0)*half} {$change+1n} {vcm-($x)*half}"
-        set decide "$cycle*period+30n"
-        set before [expr {$y0 > 0 ? "vdd" : "0"}]
-        set after [expr {$y > 0 ? "vdd" : "0"}]
-        lappend y1 "{$decide} {$before} {$decide+1n} {$after}"
-        lappend y1b "{$decide} {[expr {$before eq "vdd" ? "0" : "vdd"}]} {$decide+1n} {[expr {$after eq "vdd" ? "0" : "vdd"}]}"
-    }
-    set previous [list $x $y]
 }
 set stop "[expr {$first_cycle + [llength $steps] + 0.5}]*period"
 
 puts "linearity: [llength $steps] steps, one a cycle, x - y from -2 to 2"
 set deck [file join $folder linearity.sp]
 write_text $deck [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
-    @VINP@ [join $vinp] @VINN@ [join $vinn] @Y1@ [join $y1] @Y1B@ [join $y1b] @RST@ $rst \
-    @READS@ [join $reads \n] @STOP@ $stop] {* Elvos first-integrator charge transfer
+    @SOURCES@ [step_sources $steps $first_cycle] @READS@ [join $reads \n] @STOP@ $stop] {* Elvos first-integrator charge transfer
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/integ2.spice
@@ -68,17 +45,7 @@ write_text $deck [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $r
 .include @ROOT@/benches/clock.sp
 
 * stepped input and decision, reset released before the first step
-vinpsrc inpsrc 0 pwl(@VINP@)
-rinp inpsrc vinp 100
-vinnsrc innsrc 0 pwl(@VINN@)
-rinn innsrc vinn 100
-vy1src y1src 0 pwl(@Y1@)
-ry1 y1src y1 100
-vy1bsrc y1bsrc 0 pwl(@Y1B@)
-ry1b y1bsrc y1b 100
-vrstsrc rstsrc 0 pwl(@RST@)
-rrst rstsrc rst 100
-rtrim trim 0 1k
+@SOURCES@
 
 * first integrator, loaded by the second and both comparators
 xclkgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 clkgen

@@ -1,7 +1,7 @@
 # Tracking of a -6 dBFS DC input by the whole modulator
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {ngspice sinc2 coefficients netlist blocks model track} {
+foreach library {ngspice sinc2 coefficients netlist linearity blocks model track} {
     source [file join $root tcl $library.tcl]
 }
 

@@ -555,4 +555,101 @@ hand with reltol 1e-5 and 1e-6, its ten steps agree with reltol 1e-4 within
 separate gains for the input and the reference, the largest residue falls from
 274 µV to 127 µV of U1 (the reference's gain reads 0.1 % below the input's);
 no term in the previous step's input, decision, output or size brings it below
-72 µV. Its cause is not found, and the model takes no transfer nonlinearity.
+72 µV.
+
+Bottom plates coupled to the summing nodes
+------------------------------------------
+
+The residue above is not a nonlinearity. On the layout drawn before 8e8b7ba,
+each bottom plate of Cs1 has 1.11 fF of wiring to its own summing node
+(``Cw6`` and ``Cw915`` of the extraction), beside the switches. The summing
+nodes always hold Ci1, so a bottom plate's move reaches U1 in both phases. The
+linearity bench reads U1 late in phase 1, after the bottom plates have jumped
+from the last reference to the next input, so each step carries
+Cc/Ci1·(x[n+1] − x[n]), about 1.3e-4 of the input's change. The bench's line
+cannot hold a term in the next step's input, and reads it as a bend and as a
+reference gain 0.07 % below the input's.
+
+The runs below are the linearity deck of seed 1 at typical, except where a
+seed is named. The extracted ones come from ``signoff sim signoff/elvos.toml
+linearity --corner tt --samples 2``, the others are that deck run by hand on
+the schematic or with one change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - From a line
+     - Separate gains
+     - With the next input
+   * - Schematic, 8e8b7ba
+     - 48 ppm
+     - 5.7 µV
+     - 5.6 µV
+   * - Schematic before 8e8b7ba
+     - 67 ppm
+     - 8.7 µV
+     - 7.1 µV
+   * - The same with the extracted loads of the reference delay (R17)
+     - 72 ppm
+     - 8.8 µV
+     - 7.3 µV
+   * - Extracted, seed 1
+     - 1051 ppm
+     - 126 µV
+     - 8.1 µV
+   * - Extracted, seed 2
+     - 1006 ppm
+     - 124 µV
+     - 6.2 µV
+   * - Extracted, seed 1, without ``Cw6`` and ``Cw915``
+     - 55 ppm
+     - 10.9 µV
+     - 8.1 µV
+
+The schematic, the late reference turn-off of R17 and a leak in proportion to
+U1 (ota1's finite gain) each stay near 10 µV. On the extraction, a term in the
+next step's input brings the residue from 126 µV to 8.1 µV, with a coefficient
+of −1.06e-4 V of U1 per FS of input (−1.03e-4 for seed 2) against
+−1.11 fF/8.0 pF·0.8 V = −1.11e-4 from the extracted capacitance, and the
+reference's gain then reads 0.003 % below the input's. Removing the two
+capacitors alone brings the bench's figure from 1051 ppm to 55 ppm.
+
+Over one cycle of the modulator the two moves add to Cc·FS·(Y1[n] − Y1[n−1]),
+a first-order shaped term about 5e-4 of the step, which the loop keeps far
+below its noise. The model now carries it as ``coupling1``: U1 moves by
+coupling1·(x − Y1[n−1]·FS) after each decision and by coupling1·(Y1·FS − x) in
+phase 2. The model bench takes ``coupling1``, ``ref_gain1``, ``nonlin1_k2``
+and ``nonlin1_k3`` from a transfer deck of its own (``transfer_deck`` in
+``tcl/blocks.tcl``): six steps of integ1 with bench phases, U1 read late in
+both phases, the jumps into phase 1 fitted first and the phase-2 steps then
+fitted with separate gains, a square and a cube. The wiring of the bottom
+plates past the summing nodes is a matter for the layout that is being redrawn.
+
+On the schematic, seed 1, the transfer deck read k2 = 3.7e-5, k3 = −2.7e-5,
+a reference gain of 0.99995 and a coupling of −2.7e-6 at typical, and
+k2 = −1.1e-5, k3 = −2.5e-6, 1.00005 and 2.0e-6 at slow (``signoff sim
+signoff/elvos.toml model --corner tt --samples 2 --schematic``, and the same at
+slow), all near the deck's resolution of about 1e-5. With seed 1's parameters
+at typical the model read 81.57 dB, 81.67 dB with the extraction's coupling of
+−1.33e-4 and 81.48 dB with no transfer terms at all, so these terms move the
+SNDR less than the 0.1 dB by which rounding the parameters to six digits moves
+the record.
+
+Seeds 1 and 2 read 81.72 and 82.26 dB at typical and 81.65 and 81.89 dB at
+slow before these changes, and 81.50, 82.31, 81.13 and 82.67 dB after them
+(``signoff sim`` of ``model`` with ``--schematic``, two samples a corner). The
+moves are those of one record, not of the new terms: with the earlier
+parameters of slow seed 1, k2 alone set to the measured −1.1e-5 moved the SNDR
+from 81.65 to 81.33 dB, the model's own seeds 1 to 4 read 81.65 to 82.10 dB,
+and the white noise of each stage now comes from three generators instead of
+one.
+
+Stage 1 also settles from the turn-on of its reference switches now, not
+from the rise of p2. The clock deck drives integ1 from the clock generator and
+reads the delay from p2 to each of ``dpp``, ``dpn``, ``dnp`` and ``dnn``: 8.8
+to 8.9 ns at typical and 10.5 ns at slow for seed 1 on the schematic. At slow
+the operating points of the clock and transfer decks fall back to a transient
+run with every gmin factor. Both decks start in reset and read nothing before
+a phase of the clock has set every node, so they take that fallback, which the
+held-phase network still refuses.

@@ -24,10 +24,11 @@ module elvos_model (
     real fs_v, a, c, ca, d;
     real ota1_gain_db, ota1_gain_swing_db, ota1_swing_v;
     real ota2_gain_db, ota2_gain_swing_db, ota2_swing_v;
-    real settle1_tau_ns, settle1_slew_v_per_ns, settle2_tau_ns, settle2_slew_v_per_ns, phase_ns;
-    real nonlin1_k2, nonlin1_k3;
+    real settle1_tau_ns, settle1_slew_v_per_ns, settle2_tau_ns, settle2_slew_v_per_ns, phase_ns, ref_delay_ns;
+    real nonlin1_k2, nonlin1_k3, ref_gain1, coupling1;
     real cs1_f, cs2_f, temp_c;
-    real noise1_v2, noise2_v2, flicker1_v2, flicker2_v2;
+    real white1_v2, switch1_v2, current1_v2, white2_v2, switch2_v2, current2_v2;
+    real flicker1_v2, flicker2_v2;
     real comp1_offset_v, comp2_offset_v;
 
     string file_names[$];
@@ -42,12 +43,15 @@ module elvos_model (
     real flicker_pole[FLICKER_POLES];
     real flicker1_drive[FLICKER_POLES];
     real flicker2_drive[FLICKER_POLES];
-    real sample1_rms, sample2_rms, noise1_rms, noise2_rms;
-    real flicker2_referral;
+    real sample1_rms, sample2_rms, white1_rms, switch1_rms, current1_rms, white2_rms, switch2_rms, current2_rms;
+    real flicker2_referral, settle1_ns;
+    real level1_last;
+    string sources;
 
     // one stream for each noise source, so that a source's level never moves another's draw
     integer seed;
     integer seed_sample1, seed_sample2, seed_noise1, seed_noise2, seed_flicker1, seed_flicker2;
+    integer seed_switch1, seed_switch2, seed_current1, seed_current2;
 
     // Return the value of a parameter read from the file, or stop if it is missing.
     function automatic real parameter_value(input string name);
@@ -136,6 +140,21 @@ module elvos_model (
         return step * $exp(-phase / tau_ns);
     endfunction
 
+    // Whether a noise source is on: every source without +sources=, none with
+    // +sources=none, else those named in the comma-separated list.
+    function automatic bit source_on(input string name);
+        int start;
+        if (sources == "") return 1'b1;
+        start = 0;
+        for (int i = 0; i <= sources.len(); i++) begin
+            if (i == sources.len() || sources[i] == ",") begin
+                if (i > start && sources.substr(start, i - 1) == name) return 1'b1;
+                start = i + 1;
+            end
+        end
+        return 1'b0;
+    endfunction
+
     // Stop on a coefficient or circuit value that the equations cannot use.
     task automatic require_positive(input string name, input real value);
         if (!(value > 0.0)) $fatal(1, "elvos_model: %s must be positive, got %g", name, value);
@@ -169,13 +188,20 @@ module elvos_model (
         settle2_tau_ns = parameter_value("settle2_tau_ns");
         settle2_slew_v_per_ns = parameter_value("settle2_slew_v_per_ns");
         phase_ns = parameter_value("phase_ns");
+        ref_delay_ns = parameter_value("ref_delay_ns");
         nonlin1_k2 = parameter_value("nonlin1_k2");
         nonlin1_k3 = parameter_value("nonlin1_k3");
+        ref_gain1 = parameter_value("ref_gain1");
+        coupling1 = parameter_value("coupling1");
         cs1_f = parameter_value("cs1_f");
         cs2_f = parameter_value("cs2_f");
         temp_c = parameter_value("temp_c");
-        noise1_v2 = parameter_value("noise1_v2");
-        noise2_v2 = parameter_value("noise2_v2");
+        white1_v2 = parameter_value("white1_v2");
+        switch1_v2 = parameter_value("switch1_v2");
+        current1_v2 = parameter_value("current1_v2");
+        white2_v2 = parameter_value("white2_v2");
+        switch2_v2 = parameter_value("switch2_v2");
+        current2_v2 = parameter_value("current2_v2");
         flicker1_v2 = parameter_value("flicker1_v2");
         flicker2_v2 = parameter_value("flicker2_v2");
         comp1_offset_v = parameter_value("comp1_offset_v");
@@ -197,20 +223,37 @@ module elvos_model (
         require_positive("settle1_slew_v_per_ns", settle1_slew_v_per_ns);
         require_positive("settle2_slew_v_per_ns", settle2_slew_v_per_ns);
         require_positive("phase_ns", phase_ns);
+        require_not_negative("ref_delay_ns", ref_delay_ns);
+        require_positive("phase_ns - ref_delay_ns", phase_ns - ref_delay_ns);
+        require_positive("ref_gain1", ref_gain1);
         require_positive("cs1_f", cs1_f);
         require_positive("cs2_f", cs2_f);
         require_not_negative("temperature in kelvin", temp_c + ZERO_CELSIUS);
-        require_not_negative("noise1_v2", noise1_v2);
-        require_not_negative("noise2_v2", noise2_v2);
+        require_not_negative("white1_v2", white1_v2);
+        require_not_negative("switch1_v2", switch1_v2);
+        require_not_negative("current1_v2", current1_v2);
+        require_not_negative("white2_v2", white2_v2);
+        require_not_negative("switch2_v2", switch2_v2);
+        require_not_negative("current2_v2", current2_v2);
         require_not_negative("flicker1_v2", flicker1_v2);
         require_not_negative("flicker2_v2", flicker2_v2);
 
-        // derive the noise sizes
+        // Stage 1 settles from the turn-on of its reference switches.
+        settle1_ns = phase_ns - ref_delay_ns;
+
+        // derive the noise sizes of the sources that are on
+        if (!$value$plusargs("sources=%s", sources)) sources = "";
         temperature_k = temp_c + ZERO_CELSIUS;
-        sample1_rms = $sqrt(2.0 * BOLTZMANN * temperature_k / cs1_f);
-        sample2_rms = $sqrt(2.0 * BOLTZMANN * temperature_k / cs2_f);
-        noise1_rms = $sqrt(noise1_v2);
-        noise2_rms = $sqrt(noise2_v2);
+        sample1_rms = source_on("sample1") ? $sqrt(2.0 * BOLTZMANN * temperature_k / cs1_f) : 0.0;
+        sample2_rms = source_on("sample2") ? $sqrt(2.0 * BOLTZMANN * temperature_k / cs2_f) : 0.0;
+        white1_rms = source_on("white1") ? $sqrt(white1_v2) : 0.0;
+        switch1_rms = source_on("switch1") ? $sqrt(switch1_v2) : 0.0;
+        current1_rms = source_on("current1") ? $sqrt(current1_v2) : 0.0;
+        white2_rms = source_on("white2") ? $sqrt(white2_v2) : 0.0;
+        switch2_rms = source_on("switch2") ? $sqrt(switch2_v2) : 0.0;
+        current2_rms = source_on("current2") ? $sqrt(current2_v2) : 0.0;
+        if (!source_on("flicker1")) flicker1_v2 = 0.0;
+        if (!source_on("flicker2")) flicker2_v2 = 0.0;
 
         // OTA noise reaches stage 2 through its whole sampling capacitance, so it is
         // scaled to stage 2's input by (c + ca + d)/c. Stage 1 has one capacitor,
@@ -227,6 +270,10 @@ module elvos_model (
         seed_noise2 = seed * 7919 + 401;
         seed_flicker1 = seed * 7919 + 503;
         seed_flicker2 = seed * 7919 + 601;
+        seed_switch1 = seed * 7919 + 701;
+        seed_switch2 = seed * 7919 + 809;
+        seed_current1 = seed * 7919 + 907;
+        seed_current2 = seed * 7919 + 1009;
         for (int k = 0; k < FLICKER_POLES; k++) begin
             real spread;
             flicker_pole[k] = $exp(-2.0 * PI * (10.0 ** k) / CLOCK_HZ);
@@ -244,6 +291,7 @@ module elvos_model (
         if (rst) begin
             u1 = 0.0;
             u2 = 0.0;
+            level1_last = 1.0;
             y1_last <= '0;
             y2_last <= '0;
             y <= '0;
@@ -279,22 +327,33 @@ module elvos_model (
                 end
             end
 
-            // stage 1: sample the input on Cs1, then move a*FS*(v + k2*v^2 + k3*v^3)
+            // Stage 1 samples the input on Cs1. The bottom plates' move from the last
+            // reference to the input reaches U1 through their wiring to the summing
+            // nodes, after the decision.
             x_v = $bitstoreal(vin) + sample1_rms * $dist_normal(seed_sample1, 0, NORMAL_SCALE) * NORMAL_UNIT;
+            u1 += coupling1 * (x_v - level1_last * fs_v);
+
+            // stage 1 moves a*FS*(x - ref_gain1*y + k2*v^2 + k3*v^3), v = x - y, and the coupling back
             v = x_v / fs_v - level1;
-            charge1 = a * fs_v * (v + nonlin1_k2 * v ** 2 + nonlin1_k3 * v ** 3)
-                + a * (noise1_rms * $dist_normal(seed_noise1, 0, NORMAL_SCALE) * NORMAL_UNIT + flicker1_v);
+            charge1 = a * fs_v * (x_v / fs_v - ref_gain1 * level1 + nonlin1_k2 * v ** 2 + nonlin1_k3 * v ** 3)
+                + coupling1 * (level1 * fs_v - x_v)
+                + a * (white1_rms * $dist_normal(seed_noise1, 0, NORMAL_SCALE) * NORMAL_UNIT
+                    + switch1_rms * $dist_normal(seed_switch1, 0, NORMAL_SCALE) * NORMAL_UNIT
+                    + current1_rms * $dist_normal(seed_current1, 0, NORMAL_SCALE) * NORMAL_UNIT + flicker1_v);
+            level1_last = level1;
 
             // stage 2: sample U1 on Cs2, then move c*U1 - ca*FS*Y1 - d*FS*Y2
             u1_seen = u1 + sample2_rms * $dist_normal(seed_sample2, 0, NORMAL_SCALE) * NORMAL_UNIT
-                + noise2_rms * $dist_normal(seed_noise2, 0, NORMAL_SCALE) * NORMAL_UNIT
+                + white2_rms * $dist_normal(seed_noise2, 0, NORMAL_SCALE) * NORMAL_UNIT
+                + switch2_rms * $dist_normal(seed_switch2, 0, NORMAL_SCALE) * NORMAL_UNIT
+                + current2_rms * $dist_normal(seed_current2, 0, NORMAL_SCALE) * NORMAL_UNIT
                 + flicker2_referral * flicker2_v;
             charge2 = c * u1_seen - ca * fs_v * level1 - d * fs_v * level2;
 
             // integrate with finite gain, then take off what has not settled
             target1 = integrate(u1, charge1, a, ota1_gain_db, ota1_gain_swing_db, ota1_swing_v);
             target2 = integrate(u2, charge2, c + ca + d, ota2_gain_db, ota2_gain_swing_db, ota2_swing_v);
-            u1 = target1 - unsettled(target1 - u1, settle1_tau_ns, settle1_slew_v_per_ns, phase_ns);
+            u1 = target1 - unsettled(target1 - u1, settle1_tau_ns, settle1_slew_v_per_ns, settle1_ns);
             u2 = target2 - unsettled(target2 - u2, settle2_tau_ns, settle2_slew_v_per_ns, phase_ns);
 
             // combine as the combiner does: y = Y1[n-1] + Y2[n] - Y2[n-1]

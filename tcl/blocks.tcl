@@ -326,49 +326,201 @@ proc summing_current_variance {current period sum_f sampling_f} {
     return [expr {2 * $pi * $pi * $current * $period * pow($sum_f / $sampling_f, 2)}]
 }
 
-# Fit the output steps of the first integrator against the level v = x - y in
-# full-scale units. The step is g*a*FS*(v + k2*v^2 + k3*v^3) plus an offset
-# and a leak in proportion to the output before the step, which finite gain
-# gives and the model already holds. Return k2, k3, the gain error in percent,
-# the leak and the largest residual in ppm of a*FS.
-proc transfer_fit {levels steps before full_scale coefficient} {
-    foreach list [list $levels $steps $before] {
+# Read the table that wrdata wrote of every vector of a noise sweep, with each
+# device's output density, and return the frequencies and, at each, the part
+# of the output power that comes from devices whose vector name holds one of
+# the patterns. A device's total is the vector whose name no other vector
+# extends; the generators inside it extend its name with '_' or a space.
+# Names may hold spaces, so the header is split before each vector name. The
+# totals must add up to onoise_spectrum within 1 %.
+proc noise_device_fractions {path patterns} {
+    if {![file readable $path]} {
+        error "no noise table at $path"
+    }
+    set channel [open $path]
+    set header [string trim [gets $channel]]
+    set names [regexp -all -inline {(?:onoise_|inoise_|frequency)(?:(?! +(?:onoise_|inoise_|frequency)).)*} $header]
+    set rows {}
+    while {[gets $channel line] >= 0} {
+        if {[string trim $line] ne ""} {
+            lappend rows $line
+        }
+    }
+    close $channel
+    set output [lsearch -exact $names onoise_spectrum]
+    if {$output < 0 || [lindex $names 0] ne "frequency" || [llength $rows] < 2} {
+        error "$path holds no frequency, output density or rows"
+    }
+    set known [dict create]
+    foreach name $names {
+        dict set known $name 1
+    }
+    set totals {}
+    set group {}
+    set index 0
+    foreach name $names {
+        if {[string match onoise_* $name] && $name ne "onoise_spectrum"} {
+            set part 0
+            for {set end [expr {[string length $name] - 1}]} {$end > 7} {incr end -1} {
+                if {[string index $name $end] in {_ " "} && [dict exists $known [string range $name 0 $end-1]]} {
+                    set part 1
+                    break
+                }
+            }
+            if {!$part} {
+                lappend totals $index
+                foreach pattern $patterns {
+                    if {[string first $pattern $name] >= 0} {
+                        lappend group $index
+                        break
+                    }
+                }
+            }
+        }
+        incr index
+    }
+    if {[llength $group] == 0} {
+        error "$path holds no device that matches $patterns"
+    }
+    set frequencies {}
+    set fractions {}
+    foreach row $rows {
+        if {[llength $row] != [llength $names]} {
+            error "$path has a row of [llength $row] values for [llength $names] names"
+        }
+        require_numbers "noise table $path" $row
+        set sum 0.0
+        foreach column $totals {
+            set sum [expr {$sum + [lindex $row $column] ** 2}]
+        }
+        set part 0.0
+        foreach column $group {
+            set part [expr {$part + [lindex $row $column] ** 2}]
+        }
+        set total [expr {[lindex $row $output] ** 2}]
+        if {$total <= 0 || abs($sum / $total - 1.0) > 0.01} {
+            error "the devices of $path add up to $sum V^2/Hz where the output reads $total at [lindex $row 0] Hz"
+        }
+        lappend frequencies [lindex $row 0]
+        lappend fractions [expr {$part / $total}]
+    }
+    return [list $frequencies $fractions]
+}
+
+# Part of the white output variance of noise_split that comes from a group of
+# devices, with the group's fraction of the output power at each frequency.
+proc white_share {frequencies input_v2 output_v2 white fractions} {
+    foreach list [list $frequencies $input_v2 $output_v2 $fractions] {
+        require_numbers white_share $list
+    }
+    set count [llength $frequencies]
+    if {[llength $input_v2] != $count || [llength $output_v2] != $count || [llength $fractions] != $count || $count < 2} {
+        error "white_share: $count frequencies, [llength $input_v2] input, [llength $output_v2] output densities and [llength $fractions] fractions"
+    }
+    set total 0.0
+    set group 0.0
+    for {set i 0} {$i < $count} {incr i} {
+        set fraction [lindex $fractions $i]
+        if {$fraction < 0 || $fraction > 1} {
+            error "white_share: fraction $fraction at [lindex $frequencies $i] Hz"
+        }
+        set part [expr {[lindex $output_v2 $i] * min(1.0, $white / [lindex $input_v2 $i])}]
+        if {$i > 0} {
+            set width [expr {[lindex $frequencies $i] - [lindex $frequencies $i-1]}]
+            set total [expr {$total + 0.5 * ($part + $last_part) * $width}]
+            set group [expr {$group + 0.5 * ($part * $fraction + $last_part * $last_fraction) * $width}]
+        }
+        set last_part $part
+        set last_fraction $fraction
+    }
+    if {$total <= 0} {
+        error "white_share: no white output"
+    }
+    return [expr {$group / $total}]
+}
+
+# Fit the first integrator's steps from U1 read late in each phase 1 (held)
+# and late in the phase 2 that follows (moved), for inputs x in FS units and
+# decisions y of +1 or -1. A wire from each bottom plate of Cs1 to its summing
+# node moves U1 by coupling*(change of the bottom plate) in both phases, so the
+# jumps from each phase 2 to the next phase 1 are fitted first as
+# coupling*FS*(x[i+1] - y[i]) with an offset and a leak in proportion to U1.
+# That part is taken off the phase-2 steps, which are fitted as
+# g*(x - ref_gain*y + k2*v^2 + k3*v^3) with v = x - y, an offset and a leak.
+# Return a dict of k2, k3, ref_gain, coupling, the input gain error against
+# a*FS in percent and the largest residual of the jumps in ppm of a*FS.
+proc transfer_fit {inputs decisions held moved full_scale coefficient} {
+    foreach list [list $inputs $decisions $held $moved] {
         require_numbers transfer_fit $list
     }
     require_numbers transfer_fit [list $full_scale $coefficient]
-    set count [llength $levels]
-    if {[llength $steps] != $count || [llength $before] != $count} {
-        error "transfer_fit: $count levels, [llength $steps] steps and [llength $before] outputs before"
-    }
-    if {[llength [lsort -unique -real $levels]] < 5} {
-        error "transfer_fit: need five or more distinct levels"
+    set count [llength $inputs]
+    if {[llength $decisions] != $count || [llength $held] != $count || [llength $moved] != $count} {
+        error "transfer_fit: $count inputs, [llength $decisions] decisions, [llength $held] held and [llength $moved] moved reads"
     }
     if {$count < 6} {
-        error "transfer_fit: need six or more steps for five unknowns, got $count"
+        error "transfer_fit: need six or more steps for six unknowns, got $count"
+    }
+    foreach y $decisions {
+        if {$y != 1 && $y != -1} {
+            error "transfer_fit: decision '$y' is neither 1 nor -1"
+        }
     }
     if {$full_scale <= 0 || $coefficient <= 0} {
         error "transfer_fit: full scale and coefficient must be positive"
     }
+    set levels {}
+    foreach x $inputs y $decisions {
+        lappend levels [format %.3f [expr {$x - $y}]]
+    }
+    if {[llength [lsort -unique -real $levels]] < 5} {
+        error "transfer_fit: need five or more distinct levels of x - y"
+    }
     set unit [expr {$coefficient * $full_scale}]
+
+    # jumps into each phase 1
     set ones {}
-    set squares {}
-    set cubes {}
-    foreach v $levels {
+    set changes {}
+    set outputs {}
+    set jumps {}
+    for {set i 0} {$i < $count - 1} {incr i} {
         lappend ones 1.0
-        lappend squares [expr {$v * $v}]
-        lappend cubes [expr {$v * $v * $v}]
+        lappend changes [expr {$full_scale * ([lindex $inputs $i+1] - [lindex $decisions $i])}]
+        lappend outputs [lindex $moved $i]
+        lappend jumps [expr {[lindex $held $i+1] - [lindex $moved $i]}]
     }
-    lassign [least_squares [list $ones $levels $squares $cubes $before] $steps] solution residuals
-    lassign $solution offset linear square cube leak
-    if {$linear <= 0} {
-        error "transfer_fit: the output does not rise with the level"
-    }
+    lassign [least_squares [list $ones $changes $outputs] $jumps] solution residuals
+    set coupling [lindex $solution 1]
     set worst 0.0
     foreach residual $residuals {
         set worst [expr {max($worst, abs($residual))}]
     }
-    return [list [expr {$square / $linear}] [expr {$cube / $linear}] \
-        [expr {100.0 * ($linear / $unit - 1.0)}] $leak [expr {1e6 * $worst / $unit}]]
+
+    # phase-2 steps without the coupling
+    set ones {}
+    set columns(x) {}
+    set columns(y) {}
+    set columns(square) {}
+    set columns(cube) {}
+    set steps {}
+    foreach x $inputs y $decisions before $held after $moved {
+        set v [expr {$x - $y}]
+        lappend ones 1.0
+        lappend columns(x) $x
+        lappend columns(y) [expr {-$y}]
+        lappend columns(square) [expr {$v * $v}]
+        lappend columns(cube) [expr {$v * $v * $v}]
+        lappend steps [expr {$after - $before - $coupling * $full_scale * ($y - $x)}]
+    }
+    lassign [least_squares [list $ones $columns(x) $columns(y) $columns(square) $columns(cube) $held] $steps] solution
+    lassign $solution offset input_gain reference_gain square cube leak
+    if {$input_gain <= 0 || $reference_gain <= 0} {
+        error "transfer_fit: the output does not rise with the input and fall with the decision"
+    }
+    return [dict create k2 [expr {$square / $input_gain}] k3 [expr {$cube / $input_gain}] \
+        ref_gain [expr {$reference_gain / $input_gain}] coupling $coupling \
+        gain_error_pct [expr {100.0 * ($input_gain / $unit - 1.0)}] \
+        jump_residual_ppm [expr {1e6 * $worst / $unit}]]
 }
 
 # Names and order of the model's parameters.
@@ -377,8 +529,9 @@ proc model_parameter_names {} {
         ota1_gain_db ota1_gain_swing_db ota1_swing_v
         ota2_gain_db ota2_gain_swing_db ota2_swing_v
         settle1_tau_ns settle1_slew_v_per_ns settle2_tau_ns settle2_slew_v_per_ns
-        phase_ns nonlin1_k2 nonlin1_k3 cs1_f cs2_f temp_c
-        noise1_v2 noise2_v2 flicker1_v2 flicker2_v2 comp1_offset_v comp2_offset_v}
+        phase_ns ref_delay_ns nonlin1_k2 nonlin1_k3 ref_gain1 coupling1 cs1_f cs2_f temp_c
+        white1_v2 switch1_v2 current1_v2 white2_v2 switch2_v2 current2_v2
+        flicker1_v2 flicker2_v2 comp1_offset_v comp2_offset_v}
 }
 
 # Check a parameter set: every name once, each a number, no other name.
@@ -704,20 +857,22 @@ wrdata model_loop.txt loop1_db loop1_deg loop2_db loop2_deg
 echo "cpu ac"
 rusage cputime
 
-* noise of each loop, referred to its input pair
+* noise of each loop, referred to its input pair, and each device's part of it
 alter i.xinteg1.iprobe_p acmag=0
 alter i.xinteg1.iprobe_n acmag=0
 alter i.xinteg2.iprobe_p acmag=0
 alter i.xinteg2.iprobe_n acmag=0
 alter v.xinteg1.vsense acmag=1
-noise v(u1p,u1n) v.xinteg1.vsense dec 10 1 1g
+noise v(u1p,u1n) v.xinteg1.vsense dec 10 1 1g 1
 setplot previous
 wrdata model_noise1.txt inoise_spectrum onoise_spectrum
+wrdata model_noise1_devices.txt all
 alter v.xinteg1.vsense acmag=0
 alter v.xinteg2.vsense acmag=1
-noise v(u2p,u2n) v.xinteg2.vsense dec 10 1 1g
+noise v(u2p,u2n) v.xinteg2.vsense dec 10 1 1g 1
 setplot previous
 wrdata model_noise2.txt inoise_spectrum onoise_spectrum
+wrdata model_noise2_devices.txt all
 alter v.xinteg2.vsense acmag=0
 echo "cpu noise"
 rusage cputime
@@ -733,30 +888,52 @@ rusage cputime
     return [list $deck $found $tails]
 }
 
-# Write the deck that runs the clock generator for the length of its phases,
-# and checks first that the ladder's poly resistors make noise in .noise.
+# Write the deck that runs the clock generator into the first integrator for
+# the length of its phases and the delay from the rise of p2 to each
+# reference switch turning on, and checks first that the ladder's poly
+# resistors make noise in .noise. Y1 is low in the first phase 2 and high in
+# the second, so every reference gate turns on once.
+# Each phase also carries the top level's wire estimate and the gates of the
+# second integrator and both comparators.
 proc clock_deck {header netlist folder root} {
     set deck [file join $folder model_clock.sp]
-    write_deck $deck [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root] {* Elvos clock phases
+    write_deck $deck [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root] {* Elvos clock phases and reference delay
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/spice/ladder.spice
 .include @ROOT@/benches/supplies.sp
 .param period=390.625n clock_delay=0
 .option method=gear reltol=1e-4 abstol=1e-11
 
-* clock, high in phase 1 from the start of each period, each phase loaded with
-* an estimated 200 fF of switch gates
+* clock, high in phase 1 from the start of each period
 .include @ROOT@/benches/clock.sp
 xclkgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 clkgen
-cp1 p1 0 200f
-cp1b p1b 0 200f
-cp1e p1e 0 200f
-cp1eb p1eb 0 200f
-cp2 p2 0 200f
-cp2b p2b 0 200f
-cp2e p2e 0 200f
-cp2eb p2eb 0 200f
+xwp1 p1 0 cparasitic c=140f
+xwp1b p1b 0 cparasitic c=95f
+xwp1e p1e 0 cparasitic c=70f
+xwp1eb p1eb 0 cparasitic c=20f
+xwp2 p2 0 cparasitic c=80f
+xwp2b p2b 0 cparasitic c=90f
+xwp2e p2e 0 cparasitic c=70f
+xwp2eb p2eb 0 cparasitic c=10f
+
+* First integrator at common mode, decision changed early in the second phase 1.
+* Reset holds the outputs through the operating point, which starts in phase 2.
+xbias ibias vbp vcp vcn vbn vdd 0 bias
+vinpsrc inpsrc 0 {vcm}
+rinp inpsrc vinp 100
+vinnsrc innsrc 0 {vcm}
+rinn innsrc vinn 100
+vy1src y1src 0 pwl(0 0 {period+30n} 0 {period+31n} {vdd})
+ry1 y1src y1 100
+vy1bsrc y1bsrc 0 pwl(0 {vdd} {period+30n} {vdd} {period+31n} 0)
+ry1b y1bsrc y1b 100
+vrstsrc rstsrc 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+rrst rstsrc rst 100
+rtrim trim 0 1k
+xinteg1 vinp vinn vrefp vrefn u1p u1n y1 y1b trim trim trim trim trim trim rst
++ vcmo vcmi vbp vcp vcn vbn p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 integ1
+xloadp u1p 0 cparasitic c=450f
+xloadn u1n 0 cparasitic c=450f
 
 * ladder alone, for the poly-resistor check
 vladder_p ladder_p 0 {vrefp}
@@ -765,7 +942,10 @@ vladder_n ladder_n 0 dc {vrefn} ac 1
 rladder_n ladder_n lvrefn 10
 xladder lvrefp lvrefn lvcmo lvcmi lvt5 lvt7 0 ladder
 .csparam half={vdd/2}
-.csparam from={period}
+.csparam pmos_on={0.9*vdd}
+.csparam nmos_on={0.1*vdd}
+.csparam second={period}
+.csparam tstop={1.5*period+60n}
 
 .control
 noise v(lvcmo) vladder_n dec 1 1k 10k
@@ -774,9 +954,11 @@ let ladder = onoise_spectrum[0]
 echo "result ladder_noise_v $&ladder"
 echo "cpu ladder"
 rusage cputime
-save v(p2) v(p2e) v(p1)
-tran 1n 1.2u 0 2n
-meas tran p2_rise when v(p2)=half rise=1 from=$&from
+save v(p2) v(p2e) v(p1) v(xinteg1.dpp) v(xinteg1.dpn) v(xinteg1.dnp) v(xinteg1.dnn)
+tran 1n $&tstop 0 2n
+
+* phase length and gap
+meas tran p2_rise when v(p2)=half rise=1 from=0
 meas tran p2e_fall when v(p2e)=half fall=1 from=$&p2_rise
 meas tran p2_fall when v(p2)=half fall=1 from=$&p2_rise
 meas tran p1_rise when v(p1)=half rise=1 from=$&p2_rise
@@ -784,6 +966,21 @@ let phase_s = p2e_fall - p2_rise
 let gap_s = p1_rise - p2_fall
 echo "result phase_s $&phase_s"
 echo "result gap_s $&gap_s"
+
+* reference gates: a PMOS gate is on below 0.9 VDD, an NMOS gate above 0.1 VDD
+meas tran p2_next when v(p2)=half rise=1 from=$&second
+meas tran dpn_on when v(xinteg1.dpn)=pmos_on fall=1 from=$&p2_rise
+meas tran dnp_on when v(xinteg1.dnp)=nmos_on rise=1 from=$&p2_rise
+meas tran dpp_on when v(xinteg1.dpp)=pmos_on fall=1 from=$&p2_next
+meas tran dnn_on when v(xinteg1.dnn)=nmos_on rise=1 from=$&p2_next
+let dpn_s = dpn_on - p2_rise
+let dnp_s = dnp_on - p2_rise
+let dpp_s = dpp_on - p2_next
+let dnn_s = dnn_on - p2_next
+echo "result dpp_delay_s $&dpp_s"
+echo "result dnn_delay_s $&dnn_s"
+echo "result dpn_delay_s $&dpn_s"
+echo "result dnp_delay_s $&dnp_s"
 let reached = time[length(time)-1]
 echo "result reached_s $&reached"
 echo "cpu tran"
@@ -792,6 +989,23 @@ rusage cputime
 .end
 }]
     return $deck
+}
+
+# Delay in ns from the rise of p2 to the last reference switch turning on, from
+# each gate's delay in s. A delay outside the phase means a gate that never
+# turned on in it.
+proc reference_delay {delays phase_s} {
+    require_numbers reference_delay $delays
+    require_numbers reference_delay [list $phase_s]
+    if {[llength $delays] != 4} {
+        error "reference_delay: [llength $delays] gate delays, not four"
+    }
+    foreach delay $delays {
+        if {$delay <= 0 || $delay >= $phase_s} {
+            error "reference_delay: a gate turns on [expr {1e9 * $delay}] ns into a phase of [expr {1e9 * $phase_s}] ns"
+        }
+    }
+    return [expr {1e9 * [tcl::mathfunc::max {*}$delays]}]
 }
 
 # Largest comparator threshold that the bisection can find, in V, and its trials.
@@ -916,6 +1130,99 @@ proc comparator_offset {low high range} {
     return [expr {-0.5 * ($low + $high)}]
 }
 
+# Steps of the transfer deck: input level x in FS units and decision y. The
+# two gains need (1, 1) against (-1, -1), the square and the cube five levels
+# of v = x - y, and the order keeps U1 within 0.2 V. Six steps solve the six
+# unknowns of the phase-2 fit exactly, because each cycle costs 3 to 4 s of
+# CPU.
+set transfer_steps {{0 -1} {-1 1} {1 -1} {-0.5 1} {1 1} {-1 -1}}
+
+# Cycles in reset before the first step, because the operating point leaves the
+# common-mode feedback's capacitors away from their cycle.
+set transfer_lead 2
+
+# Write the deck that steps the first integrator once a cycle and reads U1 at
+# the end of both phases. The phases come from bench pulses through 50 ohm
+# with 1 ns edges, because the clock generator triples the CPU time of a
+# cycle; its timing is measured in the clock deck instead. Each output carries
+# 450 fF of the kit's capacitors for the second integrator's sampling
+# capacitor and the comparator, which is its load in phase 1 and more than
+# its load in phase 2.
+proc transfer_deck {header netlist folder root} {
+    global transfer_steps transfer_lead
+    set period $::block_period
+
+    # U1 late in phase 1 and late in phase 2, the input with the first
+    set reads {}
+    for {set index 0} {$index < [llength $transfer_steps]} {incr index} {
+        set cycle [expr {$transfer_lead + $index}]
+        foreach {name time} [list held [expr {$cycle * $period + 180e-9}] moved [expr {($cycle + 1) * $period - 16e-9}] \
+            input [expr {$cycle * $period + 180e-9}]] {
+            set signal [expr {$name eq "input" ? "vin" : "u1"}]
+            lappend reads [format "meas tran %s%d find %s at=%.6g" $name $index $signal $time]
+            lappend reads "echo \"result $name$index \$&$name$index\""
+        }
+    }
+    set stop [format %.6g [expr {($transfer_lead + [llength $transfer_steps]) * $period - 10e-9}]]
+
+    set deck [file join $folder model_transfer.sp]
+    write_deck $deck [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
+        @SOURCES@ [step_sources $transfer_steps $transfer_lead] @READS@ [join $reads \n] @STOP@ $stop] {* Elvos first-integrator charge transfer for the model
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/benches/supplies.sp
+.param period=390.625n half={(vrefp-vrefn)/2}
+.option method=gear reltol=1e-4 abstol=1e-11 cshunt=1e-15
+
+* Phases 4 to 6 ns apart, as the clock generator makes them. Each period starts
+* as p2e falls, so the operating point is taken in phase 2 with reset on.
+vp2e p2esrc 0 pulse({vdd} 0 0 1n 1n 198n {period})
+rp2e p2esrc p2e 50
+vp2eb p2ebsrc 0 pulse(0 {vdd} 0 1n 1n 198n {period})
+rp2eb p2ebsrc p2eb 50
+vp2 p2src 0 pulse({vdd} 0 2.5n 1n 1n 195.5n {period})
+rp2 p2src p2 50
+vp2b p2bsrc 0 pulse(0 {vdd} 2.5n 1n 1n 195.5n {period})
+rp2b p2bsrc p2b 50
+vp1e p1esrc 0 pulse(0 {vdd} 6.5n 1n 1n 183n {period})
+rp1e p1esrc p1e 50
+vp1eb p1ebsrc 0 pulse({vdd} 0 6.5n 1n 1n 183n {period})
+rp1eb p1ebsrc p1eb 50
+vp1 p1src 0 pulse(0 {vdd} 6.5n 1n 1n 185.5n {period})
+rp1 p1src p1 50
+vp1b p1bsrc 0 pulse({vdd} 0 6.5n 1n 1n 185.5n {period})
+rp1b p1bsrc p1b 50
+
+* stepped input and decision, reset released in the phase 1 of the first step
+@SOURCES@
+
+* first integrator and its load
+xbias ibias vbp vcp vcn vbn vdd 0 bias
+xinteg1 vinp vinn vrefp vrefn u1p u1n y1 y1b trim trim trim trim trim trim rst
++ vcmo vcmi vbp vcp vcn vbn p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 integ1
+xloadp u1p 0 cparasitic c=450f
+xloadn u1n 0 cparasitic c=450f
+
+.control
+rusage cputime
+echo "cpu transfer"
+save v(u1p) v(u1n) v(vrefp) v(vrefn) v(vinp) v(vinn)
+tran 1n @STOP@ 0 20n
+let u1 = v(u1p) - v(u1n)
+let vref = v(vrefp) - v(vrefn)
+let vin = v(vinp) - v(vinn)
+meas tran vref_pins avg vref
+echo "result vref_pins $&vref_pins"
+@READS@
+let reached = time[length(time)-1]
+echo "result reached_s $&reached"
+rusage cputime
+.endc
+.end
+}]
+    return $deck
+}
+
 # Write a deck whose results and printed values go to a file of their own,
 # because the kit's model warnings on stderr can split lines of the log.
 proc write_deck {deck text} {
@@ -934,11 +1241,15 @@ proc write_deck {deck text} {
 # model run of 60 samples five stopped so at a swing end with the default,
 # and each of them converged with one of these factors; the log says which.
 # Every converged operating point solves the same circuit, so nothing is
-# loosened. A deck that falls back with all of them fails.
-proc run_deck {deck} {
+# loosened. A deck that falls back with all of them fails. A deck whose
+# transient starts in reset, and which reads nothing before the reset and a
+# cycle of its clock have set every node, takes the fallback as it is
+# (operating_point any).
+proc run_deck {deck {operating_point converged}} {
     set original [read_text $deck]
     set results "[file rootname $deck]_results.txt"
-    foreach factor {{} 3 5 2} {
+    set factors [expr {$operating_point eq "any" ? {{}} : {{} 3 5 2}}]
+    foreach factor $factors {
         if {$factor ne ""} {
             puts "  [file tail $deck]: an operating point fell back to a transient run, rerun with '.option gminfactor=$factor'"
             write_text $deck [regsub {\n\.end\s*$} $original "\n.option gminfactor=$factor\n.end\n"]
@@ -949,7 +1260,7 @@ proc run_deck {deck} {
             break
         }
     }
-    if {[string first "Transient op started" $log] >= 0} {
+    if {$operating_point ne "any" && [string first "Transient op started" $log] >= 0} {
         error "an operating point of $deck fell back to a transient run with every gmin factor"
     }
     if {[regexp -nocase {\mklu\M} $log]} {
@@ -1064,9 +1375,22 @@ proc block_parameters {header netlist folder root temperature supply} {
         set share [expr {$inputs($stage) / $sum_f}]
         set held [expr {$variance * $share * $share / ($ratio * $ratio)}]
         set cycle [summing_current_variance $current $::block_period $sum_f $sampling($stage)]
-        dict set parameters noise${stage}_v2 [expr {$held + $cycle}]
+
+        # The amplifier and its bias take their part of the white variance, and
+        # the switches and the rest of the held network the remainder.
+        set devices [file join $folder model_noise${stage}_devices.txt]
+        lassign [noise_device_fractions $devices [list .xinteg$stage.xota_ .xbias.]] device_frequencies fractions
+        file delete $devices
+        if {$device_frequencies ne $frequencies} {
+            error "the device table of stage $stage holds other frequencies than its noise table"
+        }
+        set amplifier [white_share $frequencies $input_v2 $output_v2 $white $fractions]
+        dict set parameters white${stage}_v2 [expr {$held * $amplifier}]
+        dict set parameters switch${stage}_v2 [expr {$held * (1.0 - $amplifier)}]
+        dict set parameters current${stage}_v2 $cycle
         dict set parameters flicker${stage}_v2 $flicker
-        puts [format "  stage %d: 1 - beta = %.4f" $stage $share]
+        puts [format "  stage %d: 1 - beta = %.4f, ota%d and bias %.2f %% of the white variance" \
+            $stage $share $stage [expr {100.0 * $amplifier}]]
         puts [format "  ota%d: white %.3g V/sqrt(Hz) at its input, output %.4g V rms a sample" \
             $stage [expr {sqrt($white)}] [expr {sqrt($variance)}]]
         puts [format "  stage %d: flicker %.3g V^2, summing-node current %.3g V^2 Hz at the amplifier's input, %.3g V^2 a cycle at the stage's input" \
@@ -1076,9 +1400,9 @@ proc block_parameters {header netlist folder root temperature supply} {
     # clock phases
     set started [clock milliseconds]
     set deck [clock_deck $header $netlist $folder $root]
-    lassign [run_deck $deck] clock steps log
+    lassign [run_deck $deck any] clock steps log
     set cpu_clock [print_cpu clock $steps]
-    set stop 1.2e-6
+    set stop [expr {1.5 * $::block_period + 60e-9}]
     if {[ngspice_figure $clock reached_s] < 0.999 * $stop} {
         error "the clock run stopped at [ngspice_figure $clock reached_s] s"
     }
@@ -1095,6 +1419,43 @@ proc block_parameters {header netlist folder root temperature supply} {
 
     dict set parameters phase_ns [expr {1e9 * [ngspice_figure $clock phase_s]}]
 
+    # Stage 1 settles from the latest turn-on of a reference switch.
+    set delays {}
+    foreach gate {dpp dnn dpn dnp} {
+        lappend delays [ngspice_figure $clock ${gate}_delay_s]
+        puts [format "  %s: on %.2f ns after p2 rises" $gate [expr {1e9 * [lindex $delays end]}]]
+    }
+    dict set parameters ref_delay_ns [reference_delay $delays [ngspice_figure $clock phase_s]]
+
+    # first-integrator charge transfer
+    set deck [transfer_deck $header $netlist $folder $root]
+    lassign [run_deck $deck any] transfer steps log
+    set cpu_transfer [print_cpu transfer $steps]
+    set stop [expr {($::transfer_lead + [llength $::transfer_steps]) * $::block_period - 10e-9}]
+    if {[ngspice_figure $transfer reached_s] < 0.999 * $stop} {
+        error "the transfer run stopped at [ngspice_figure $transfer reached_s] s"
+    }
+    set full_scale [ngspice_figure $transfer vref_pins]
+    set step_inputs {}
+    set decisions {}
+    set held {}
+    set moved {}
+    set index 0
+    foreach step $::transfer_steps {
+        lappend step_inputs [expr {[ngspice_figure $transfer input$index] / $full_scale}]
+        lappend decisions [lindex $step 1]
+        lappend held [ngspice_figure $transfer held$index]
+        lappend moved [ngspice_figure $transfer moved$index]
+        incr index
+    }
+    set fit [transfer_fit $step_inputs $decisions $held $moved $full_scale [dict get $parameters a]]
+    dict set parameters nonlin1_k2 [dict get $fit k2]
+    dict set parameters nonlin1_k3 [dict get $fit k3]
+    dict set parameters ref_gain1 [dict get $fit ref_gain]
+    dict set parameters coupling1 [dict get $fit coupling]
+    puts [format "  stage 1 transfer: input gain %+.4f %% from a*FS, jumps into phase 1 fitted within %.1f ppm of a*FS" \
+        [dict get $fit gain_error_pct] [dict get $fit jump_residual_ppm]]
+
 
     # comparator thresholds
     set deck [comparator_deck $header $netlist $folder $root]
@@ -1107,12 +1468,8 @@ proc block_parameters {header netlist folder root temperature supply} {
         puts [format "  comp%d: threshold between %+.5f and %+.5f V" $stage $low $high]
     }
 
-    # Stage-1 transfer nonlinearity. The transient that measures it costs several
-    # minutes at slow, so the model takes none here and says so.
-    dict set parameters nonlin1_k2 0
-    dict set parameters nonlin1_k3 0
-    puts "  nonlin1_k2 and nonlin1_k3 are 0: no transient of integ1 in this bench"
     model_parameters_check $parameters
-    puts [format "  blocks: network %.1f s, clock %.1f s, comparators %.1f s of CPU" $cpu_network $cpu_clock $cpu_comparator]
+    puts [format "  blocks: network %.1f s, clock %.1f s, transfer %.1f s, comparators %.1f s of CPU" \
+        $cpu_network $cpu_clock $cpu_transfer $cpu_comparator]
     return $parameters
 }

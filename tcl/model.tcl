@@ -36,8 +36,8 @@ proc model_read_params {path} {
 }
 
 # Run the model once and return its record as a dict of the lists y1, y2 and y.
-# The options are the testbench's plusargs: samples, startup, and either
-# amplitude_dbfs with bin or dc_fs.
+# The options are the plusargs: samples, startup, either amplitude_dbfs with
+# bin or dc_fs, and sources, the noise sources left on (see model_sources).
 proc model_run {folder params seed options} {
     set program [file join $folder elvos_model.vvp]
     if {![file exists $program]} {
@@ -51,6 +51,15 @@ proc model_run {folder params seed options} {
     }
     set arguments {}
     dict for {name value} $options {
+        if {$name eq "sources"} {
+            foreach source $value {
+                if {$source ni [model_sources]} {
+                    error "model_run: unknown noise source '$source'"
+                }
+            }
+            lappend arguments +sources=[expr {[llength $value] ? [join $value ,] : "none"}]
+            continue
+        }
         if {$name ni {samples startup amplitude_dbfs bin dc_fs}} {
             error "model_run: unknown option '$name'"
         }
@@ -104,12 +113,21 @@ proc model_run {folder params seed options} {
     return $record
 }
 
+# Noise sources of the model, each with a generator of its own.
+proc model_sources {} {
+    return {sample1 switch1 white1 current1 flicker1 sample2 switch2 white2 current2 flicker2}
+}
+
 # Signal and in-band noise power of y, in FS^2, for a -6 dBFS sine at the odd
-# bin nearest 3 kHz in 2^16 samples, after 256 cycles of start-up.
-proc model_band {folder params seed} {
+# bin nearest 3 kHz in 2^16 samples, after 256 cycles of start-up. Sources,
+# where given, are the noise sources left on.
+proc model_band {folder params seed {sources all}} {
     set samples 65536
     set bin 77
     set options [dict create samples $samples startup 256 amplitude_dbfs -6 bin $bin]
+    if {$sources ne "all"} {
+        dict set options sources $sources
+    }
     set record [model_run $folder $params $seed $options]
 
     # Y takes -3, -1, 1 and 3 and its mean is the input in FS units, so it is used unscaled.
@@ -120,4 +138,58 @@ proc model_band {folder params seed} {
 proc model_sndr {folder params seed} {
     lassign [model_band $folder $params $seed] signal noise
     return [expr {10.0 * log10($signal / $noise)}]
+}
+
+# Parameters of the same sample with no leak of the first stage: a at 0.25, ca
+# and d at c*a so that the cancellation is exact, no gain or settling error, no
+# transfer error or coupling. The comparators' offsets stay, because they only
+# move the thresholds.
+proc model_ideal_params {params} {
+    if {![dict exists $params c] || ![string is double -strict [dict get $params c]]} {
+        error "model_ideal_params: no coefficient c"
+    }
+    set d [expr {0.25 * [dict get $params c]}]
+    set ideal {ota1_gain_db 200 ota1_gain_swing_db 200 ota2_gain_db 200 ota2_gain_swing_db 200
+        settle1_tau_ns 0 settle1_slew_v_per_ns 1e9 settle2_tau_ns 0 settle2_slew_v_per_ns 1e9
+        ref_delay_ns 0 nonlin1_k2 0 nonlin1_k3 0 ref_gain1 1 coupling1 0}
+    foreach {name value} [concat [list a 0.25 ca $d d $d] $ideal] {
+        if {![dict exists $params $name]} {
+            error "model_ideal_params: no parameter $name"
+        }
+        dict set params $name $value
+    }
+    return $params
+}
+
+# In-band noise at -6 dBFS split by source, in FS^2. Each term is the noise of
+# a run with its sources alone on less that of a run with every source off,
+# over the same record and draws; quantization is the noise of the ideal
+# parameters with every source off, and leak what the sample's own parameters
+# add to it. A term smaller than the spread of the record can read negative.
+# Return a dict of the terms, their sum, and the whole run's noise and SNDR.
+proc model_noise_shares {folder params seed} {
+    set terms {
+        ktc1 {sample1 switch1}
+        ktc2 {sample2 switch2}
+        ota1_white {white1}
+        ota1_flicker {flicker1}
+        ota2_white {white2}
+        ota2_flicker {flicker2}
+        summing_current {current1 current2}
+    }
+    lassign [model_band $folder $params $seed] signal whole
+    set quiet [lindex [model_band $folder $params $seed {}] 1]
+    set quantization [lindex [model_band $folder [model_ideal_params $params] $seed {}] 1]
+    set shares [dict create quantization $quantization leak [expr {$quiet - $quantization}]]
+    dict for {name sources} $terms {
+        dict set shares $name [expr {[lindex [model_band $folder $params $seed $sources] 1] - $quiet}]
+    }
+    set sum 0.0
+    dict for {name value} $shares {
+        set sum [expr {$sum + $value}]
+    }
+    dict set shares sum $sum
+    dict set shares whole $whole
+    dict set shares sndr_db [expr {10.0 * log10($signal / $whole)}]
+    return $shares
 }

@@ -105,26 +105,68 @@ proc check_summing_current {fields folder} {
         [dict get $fields sum_f] [dict get $fields sampling_f]]
 }
 
-# Transfer fit of steps made from known k2, k3, gain, offset and leak.
+# Transfer fit of U1 reads made from known k2, k3, input gain, reference gain,
+# coupling, offset and leak: each phase 2 moves U1 by the step, and each next
+# phase 1 by the coupling of the bottom plates' move from the reference to the
+# next input. Returns k2, k3, ref_gain, coupling and the gain error in percent.
 proc check_transfer {fields folder} {
-    lassign [dict get $fields truth] k2 k3 gain offset leak
+    lassign [dict get $fields truth] k2 k3 gain ref_gain coupling offset leak
     set full_scale [dict get $fields full_scale]
     set coefficient [dict get $fields coefficient]
     set unit [expr {$coefficient * $full_scale}]
+    set inputs [dict get $fields inputs]
+    set decisions [dict get $fields decisions]
     set u 0.0
-    set before {}
-    set steps {}
-    foreach v [dict get $fields levels] {
-        set step [expr {$offset + $gain * $unit * ($v + $k2 * $v * $v + $k3 * $v * $v * $v) + $leak * $u}]
-        lappend before $u
-        lappend steps $step
-        set u [expr {$u + $step}]
+    set held {}
+    set moved {}
+    foreach x $inputs y $decisions next [lrange $inputs 1 end] {
+        set v [expr {$x - $y}]
+        lappend held $u
+        set u [expr {$u + $offset + $leak * $u + $gain * $unit * ($x - $ref_gain * $y + $k2 * $v * $v + $k3 * $v * $v * $v)
+            + $coupling * $full_scale * ($y - $x)}]
+        lappend moved $u
+        if {$next ne ""} {
+            set u [expr {$u + $coupling * $full_scale * ($next - $y)}]
+        }
     }
     if {[dict exists $fields replace]} {
         lassign [dict get $fields replace] index word
-        lset steps $index $word
+        lset moved $index $word
     }
-    return [lrange [transfer_fit [dict get $fields levels] $steps $before $full_scale $coefficient] 0 3]
+    set fit [transfer_fit $inputs $decisions $held $moved $full_scale $coefficient]
+    return [list [dict get $fit k2] [dict get $fit k3] [dict get $fit ref_gain] [dict get $fit coupling] [dict get $fit gain_error_pct]]
+}
+
+# Latest turn-on of the reference gates, in ns.
+proc check_reference_delay {fields folder} {
+    return [reference_delay [dict get $fields delays] [dict get $fields phase]]
+}
+
+# Part of a noise table's output power that comes from the devices of a
+# pattern, at each frequency of the case's table.
+proc check_noise_devices {fields folder} {
+    return [lindex [noise_device_fractions [file join $folder [dict get $fields file]] [dict get $fields patterns]] 1]
+}
+
+# Share of the white variance for a made-up sweep: white input density, an
+# output of that density through a single pole, and a group that holds the
+# case's fraction below a corner frequency and another above it.
+proc check_white_share {fields folder} {
+    set white [dict get $fields white]
+    set pole [dict get $fields pole_hz]
+    lassign [dict get $fields fractions] below corner above
+    set frequencies {}
+    set input {}
+    set output {}
+    set fractions {}
+    for {set i 0} {$i <= 90} {incr i} {
+        set f [expr {pow(10.0, $i / 10.0)}]
+        lappend frequencies $f
+        lappend input $white
+        lappend output [expr {$white / (1 + pow($f / $pole, 2))}]
+        lappend fractions [expr {$f < $corner ? $below : $above}]
+    }
+    return [white_share $frequencies $input $output $white $fractions]
 }
 
 # Check a parameter set read from a case file.

@@ -111,11 +111,16 @@ proc model_case_band {build params seed} {
     return [dict get $::model_bands $key]
 }
 
-# SNDR of the model at -6 dBFS.
+# SNDR of the model at -6 dBFS, from the mean noise power over the case's seeds.
 proc check_model_sndr {fields folder} {
     set build [model_test_folder $folder]
-    lassign [model_case_band $build [model_case_params $fields $folder] [dict get $fields seed]] signal noise
-    return [expr {10.0 * log10($signal / $noise)}]
+    set seeds [dict get $fields seed]
+    set total 0.0
+    foreach seed $seeds {
+        lassign [model_case_band $build [model_case_params $fields $folder] $seed] signal noise
+        set total [expr {$total + $noise}]
+    }
+    return [expr {10.0 * log10($signal * [llength $seeds] / $total)}]
 }
 
 # In-band noise that a case's changes add to its parameter file, in dB of FS^2.
@@ -167,4 +172,29 @@ proc check_model_functions {fields folder} {
     }
     puts "  model: functions give $values"
     return $values
+}
+
+# Noise shares of the model at -6 dBFS: the named shares in FS^2, each divided
+# by the case's unit for it.
+proc check_model_shares {fields folder} {
+    set build [model_test_folder $folder]
+    set start [clock milliseconds]
+    set shares [model_noise_shares $build [model_case_params $fields $folder] [dict get $fields seed]]
+    puts "  model: noise shares in [expr {([clock milliseconds] - $start) / 1000.0}] s"
+    set values {}
+    foreach {name unit} [dict get $fields report] {
+        puts "  model: $name [dict get $shares $name] FS^2"
+        lappend values [expr {[dict get $shares $name] / $unit}]
+    }
+    return $values
+}
+
+# A run with the case's noise sources, or the reason it fails.
+proc check_model_sources {fields folder} {
+    set build [model_test_folder $folder]
+    set options [dict create samples 64 dc_fs 0.5 sources [dict get $fields sources]]
+    set record [model_case_catch $fields {
+        model_run $build [model_case_params $fields $folder] 1 $options
+    }]
+    return [llength [dict get $record y]]
 }

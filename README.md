@@ -102,23 +102,58 @@ between its balance and swing values, the part of the step left unsettled by
 slewing and a single pole at the end of phase 2, kT/C noise of every sampling
 event, each OTA's thermal noise and a flicker noise built from seeded first-order
 sections a decade apart, and the combiner's equation. Every noise source has a
-seeded generator of its own.
+seeded generator of its own. The first stage moves a·FS·(x − g·y + k2·v² + k3·v³)
+with v = x − y and g the reference's gain against the input's, and the wiring
+from each bottom plate of Cs1 to its summing node moves U1 by a fraction of the
+bottom plates' change in both phases (see the design notes). Its settling starts
+when the last reference switch turns on, not at the start of phase 2.
 
 The model bench takes its parameters from block simulations of the same corner
 and mismatch sample: the capacitance of every Cs, Ci, Ca and Cd unit with the
 sample's mismatch (so a seed's ratios reach a, c, ca and d), the reference at
 the pins, each OTA's gain at balance and at its stage's swing, the phase-2 time
 constant from the loop's crossover and the slew rate from the tail current into
-the load, the noise from `.noise` of each integrator held in phase 2, and the
-length of phase 2 from the clock generator. The noise figures are estimates,
-because ngspice has no periodic noise analysis. The bench prints every
-parameter, writes them to `model.params` in its run folder and then prints the
-SNDR of a −6 dBFS sine at 2.93 kHz over 2¹⁶ samples. Each comparator's
+the load, the noise from `.noise` of each integrator held in phase 2 (split by
+device between the OTA with its bias and the rest of the network), the length
+of phase 2 and the delay from the rise of p2 to the last of integ1's reference
+gates from the clock generator driving integ1, and g, k2, k3 and the coupling
+from a transient of integ1 alone over six steps. The noise figures are
+estimates, because ngspice has no periodic noise analysis. The bench prints
+every parameter, writes them to `model.params` in its run folder and then
+prints the SNDR of a −6 dBFS sine at 2.93 kHz over 2¹⁶ samples, with the
+in-band noise of each source. Each comparator's
 offset comes from a bisection of its threshold in a deck of the two comparators
 alone (nine trials of two clock periods over ±64 mV, which end within
 0.25 mV), with the sample's seed; that deck draws from the sample's
-distribution, not the macro's own devices. The charge-transfer nonlinearity is
-not simulated and is set to zero, which the pending list holds.
+distribution, not the macro's own devices.
+
+The noise of each source comes from runs of the model over the same record
+with that source alone on, less the run with every source off. Quantization is
+the run with every source off and the sample's stage 1 made ideal (a = 0.25,
+ca = d = c·a, no gain, settling or transfer error), and leak is what the
+sample's own parameters add to it. A source alone also whitens the
+quantization error a little, so the terms add up to slightly more than the
+whole run's noise, and a term below the record's spread of a few 1e-11 V² can
+read negative. Seed 1 at typical on the schematic (`signoff sim
+signoff/elvos.toml model --corner tt --samples 2 --schematic`, 2026-12-24)
+printed:
+
+| Source, in-band at −6 dBFS | V² at the input | Share of the sum |
+|---|---|---|
+| kT/C of stage 1 (estimate from .noise) | 5.64e-11 | 9.9 % |
+| kT/C of stage 2 (estimate from .noise) | −1.20e-11 | −2.1 % |
+| ota1 white (estimate from .noise) | 1.37e-10 | 24.2 % |
+| ota1 flicker (estimate from .noise) | 2.79e-10 | 49.2 % |
+| ota2 white (estimate from .noise) | −1.14e-11 | −2.0 % |
+| ota2 flicker (estimate from .noise) | 2.76e-12 | 0.5 % |
+| Summing-node current (estimate from .noise) | −9.62e-12 | −1.7 % |
+| Quantization | 1.12e-10 | 19.7 % |
+| Leak of stage 1 | 1.34e-11 | 2.4 % |
+| Sum | 5.68e-10 | |
+| Whole run, 81.50 dB | 5.69e-10 | |
+
+ota1's flicker noise takes half of the band, which is why the model stays near
+82 dB where the architecture's budget gives 84.1 dB.
 
 With ideal parameters the model reads 89.0 dB at −6 dBFS, against 88.2 dB from
 the textbook in-band noise of second-order shaping of a single-bit quantizer at
@@ -171,7 +206,7 @@ On a fresh machine with the tools below, these two commands do the main work:
 | Command | What it does |
 |---|---|
 | `make track` | the main job: the whole modulator converting a −6 dBFS DC input at the typical corner, with the combined output's sinc² mean, the fitted stage coefficients and the power |
-| `make test` | the tests of the measurement code (sinc² mean, trim search, offset, coefficient fit, line fit, netlist editing, ngspice pipe, spectrum and SNDR) and of the real-number model against the textbook noise of second-order shaping |
+| `make test` | the tests of the measurement code (sinc² mean, trim search, offset, coefficient fit, line fit, transfer fit, reference delay, noise split by device, netlist editing, ngspice pipe, spectrum, SNDR and the model's noise shares) and of the real-number model against the textbook noise of second-order shaping |
 
 `.ci/run` installs what it uses, builds the combiner, draws the first
 integrator (`make layout`), runs `signoff run` on every configuration in
@@ -288,7 +323,7 @@ samples ran 8 at a time on the 8 cores.
 |---|---|---|
 | One tracking run at slow, 126 cycles of the whole modulator | 25.6 min (1534 s), `signoff sim` of `track` at slow on 2026-12-23 | 10 min |
 | One offset sample at slow, a typical search and two windows at the corner, in two transients | about 150 s: two samples one at a time took 333 s, one of them restarted once, `signoff sim` of `offset` at slow on 2026-12-23 | 1 min |
-| One model sample at slow, block simulations and the model | 83 s and 92 s for seeds 1 and 2, two at a time beside two other runs, `signoff sim` of `model` at slow on 2026-12-24 (the held-phase network 70 s and 80 s, the comparators 3.8 s and 2.5 s); 42 to 66 s over 20 samples, 8 at a time, on 2026-12-23 before the comparators were simulated | 1 min |
+| One model sample at slow, block simulations and the model | 114 s and 126 s for seeds 1 and 2 on the schematic, two at a time beside other runs, `signoff sim` of `model --schematic` at slow on 2026-12-24 (held-phase network 42 s and 36 s, clock generator with integ1 15 s and 16 s, transfer deck 14 s and 20 s, comparators 3 s and 5 s, ten model runs for the noise split 40 s and 50 s), where the same samples took 58 s and 57 s before the transfer deck, the clock deck's integ1 and the noise split; 83 s and 92 s with integ1 extracted before those changes (held-phase network 70 s and 80 s) | 1 min |
 | The whole `.ci/run` on a clean clone | 59.0 min wall on 8 cores (367 min of user CPU), commit eea986e on 2026-12-24, with two other ngspice runs on the machine for its first 20 minutes; 49.0 min (320 min of user CPU) for b697f0e on 2026-12-23 | 30 min |
 
 The offset search runs as one transient for each header, changing the code
