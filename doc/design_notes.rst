@@ -630,7 +630,14 @@ On the schematic, seed 1, the transfer deck read k2 = 3.7e-5, k3 = −2.7e-5,
 a reference gain of 0.99995 and a coupling of −2.7e-6 at typical, and
 k2 = −1.1e-5, k3 = −2.5e-6, 1.00005 and 2.0e-6 at slow (``signoff sim
 signoff/elvos.toml model --corner tt --samples 2 --schematic``, and the same at
-slow), all near the deck's resolution of about 1e-5. With seed 1's parameters
+slow). These lie within the deck's resolution of a few 1e-5, which the
+common-mode feedback's settling from the operating point sets: a third cycle
+in reset moved k2 at typical from 3.7e-5 to −0.3e-5 and k3 from −2.7e-5 to
+−1.6e-5, and one cycle alone left a gain error of −0.33 % where two read
+−0.066 %. The deck took 15.7 s of CPU at typical and 14.3 s and 19.5 s at slow
+(seeds 1 and 2), two samples at a time; run by hand on the extraction of the
+layout before 8e8b7ba it took 26.7 s at typical and read a coupling of
+−1.6e-4, with the jumps into phase 1 fitted within 39 µV. With seed 1's parameters
 at typical the model read 81.57 dB, 81.67 dB with the extraction's coupling of
 −1.33e-4 and 81.48 dB with no transfer terms at all, so these terms move the
 SNDR less than the 0.1 dB by which rounding the parameters to six digits moves

@@ -155,6 +155,11 @@ printed:
 ota1's flicker noise takes half of the band, which is why the model stays near
 82 dB where the architecture's budget gives 84.1 dB.
 
+The charge-transfer row above is not a nonlinearity. On the layout in this
+branch each bottom plate of Cs1 has 1.11 fF of wiring to its summing node, so
+U1 moves with the next input as well, which a line read as 1051 ppm; with that
+term the residue is 8 µV of U1, as on the schematic (see the design notes).
+
 With ideal parameters the model reads 89.0 dB at −6 dBFS, against 88.2 dB from
 the textbook in-band noise of second-order shaping of a single-bit quantizer at
 OSR 128, and a first-stage coefficient off by 5 % adds the noise that
