@@ -155,8 +155,8 @@ printed:
 ota1's flicker noise takes half of the band, which is why the model stays near
 82 dB where the architecture's budget gives 84.1 dB.
 
-The charge-transfer row above is not a nonlinearity. On the layout in this
-branch each bottom plate of Cs1 has 1.11 fF of wiring to its summing node, so
+The charge-transfer row above is not a nonlinearity. On the layout drawn before
+8e8b7ba each bottom plate of Cs1 has 1.11 fF of wiring to its summing node, so
 U1 moves with the next input as well, which a line read as 1051 ppm; with that
 term the residue is 8 µV of U1, as on the schematic (see the design notes).
 
