@@ -602,6 +602,10 @@ the schematic or with one change.
      - 1006 ppm
      - 124 µV
      - 6.2 µV
+   * - Extracted, seed 1, the steps in reverse order
+     - 995 ppm
+     - 89.6 µV
+     - 9.7 µV
    * - Extracted, seed 1, without ``Cw6`` and ``Cw915``
      - 55 ppm
      - 10.9 µV
@@ -612,8 +616,11 @@ U1 (ota1's finite gain) each stay near 10 µV. On the extraction, a term in the
 next step's input brings the residue from 126 µV to 8.1 µV, with a coefficient
 of −1.06e-4 V of U1 per FS of input (−1.03e-4 for seed 2) against
 −1.11 fF/8.0 pF·0.8 V = −1.11e-4 from the extracted capacitance, and the
-reference's gain then reads 0.003 % below the input's. Removing the two
-capacitors alone brings the bench's figure from 1051 ppm to 55 ppm.
+reference's gain then reads 0.003 % below the input's. A cubic in x − y
+fitted to the same extracted steps reads k2 = −4.2e-4 and k3 = 2.6e-5 in the
+bench's order and k2 = 3.6e-4 and k3 = −2.9e-4 in reverse, so no curve of the
+level explains it. Removing the two capacitors alone brings the bench's figure
+from 1051 ppm to 55 ppm.
 
 Over one cycle of the modulator the two moves add to Cc·FS·(Y1[n] − Y1[n−1]),
 a first-order shaped term about 5e-4 of the step, which the loop keeps far
