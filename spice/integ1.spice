@@ -110,13 +110,27 @@ xms6 sh shb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68
 xmjn botp sh botn vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmjp botp shb botn vdd sg13_lv_pmos w=16u l=0.13u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 
+* hold delay: one 3 uA bias unit charges dlyh from the rise of p2d, so p2h comes
+* after the gate ramps at every corner, since both run on the same bias units
+xmh1 mhs vbp vdd vdd sg13_lv_pmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xmh2 dlyh p2db mhs vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmh3 dlyh p2db vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcdlyh dlyh vss cap_cmim w=6.8u l=6.8u
+* 0.3u/1u inverter limits the crowbar on the slow ramp
+xmh4 dlyhb dlyh vdd vdd sg13_lv_pmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmh5 dlyhb dlyh vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmh6 p2h dlyhb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmh7 p2h dlyhb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmh8 p2hb p2h vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmh9 p2hb p2h vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
 * DAC gating: dpp = nand(p2, p2d, y1), dnp = nor(p2b, p2db, y1), dpn and dnn the same with y1b
 * Each gate turns its reference switch on through one 3 uA bias unit, so the switch
-* gate ramps over about 20 ns and the bottom plate moves at about the rate that ota1
-* slews. Once the ramp has turned the switch well on, a sense inverter enables a hold
-* device across the bias unit, so Cgd of the switch cannot push the gate past a rail.
-* Turn-off follows p2 itself, not the delay, so every reference switch is off before
-* phase 1 starts however slow the delay is.
+* gate ramps over about 10 ns and the bottom plate moves at about the rate that ota1
+* slews. Once the ramp is done, the late phase p2h enables a hold device across the
+* bias unit, so Cgd of the switch cannot push the gate past a rail. Turn-off follows
+* p2 itself, not the delay, so every reference switch is off before phase 1 starts
+* however slow the delay is.
 xmap0 dpp p2 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmap1 dpp p2d vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmap2 dpp y1 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -124,21 +138,15 @@ xman0 dpp p2 mak vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.6
 xman1 mak p2d map vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xman2 map y1 mas vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xman3 mas vbn vss vss sg13_lv_nmos w=2.4u l=3u ad=0.816p as=0.816p pd=5.48u ps=5.48u
-xman4 mas hpp vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* 0.3u/1u against 1u: hpp rises only once dpp is below about 0.35 V
-xmap5 hpp dpp vdd vdd sg13_lv_pmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xman5 hpp dpp vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xman4 mas p2h vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmbp3 mbs vbp vdd vdd sg13_lv_pmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xmbp4 mbs hnp vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmbp4 mbs p2hb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmbp0 mbk p2b mbs vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmbp1 mbp p2db mbk vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmbp2 dnp y1 mbp vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmbn0 dnp p2b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmbn1 dnp p2db vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmbn2 dnp y1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* 1u against 0.3u/1u: hnp falls only once dnp is above about 0.8 V
-xmbp5 hnp dnp vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmbn5 hnp dnp vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmcp0 dpn p2 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmcp1 dpn p2d vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmcp2 dpn y1b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -146,19 +154,15 @@ xmcn0 dpn p2 mck vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.6
 xmcn1 mck p2d mcn vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmcn2 mcn y1b mcs vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmcn3 mcs vbn vss vss sg13_lv_nmos w=2.4u l=3u ad=0.816p as=0.816p pd=5.48u ps=5.48u
-xmcn4 mcs hpn vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmcp5 hpn dpn vdd vdd sg13_lv_pmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmcn5 hpn dpn vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmcn4 mcs p2h vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmdp3 mds vbp vdd vdd sg13_lv_pmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xmdp4 mds hnn vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmdp4 mds p2hb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmdp0 mdk p2b mds vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmdp1 mdp p2db mdk vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmdp2 dnn y1b mdp vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmdn0 dnn p2b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmdn1 dnn p2db vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmdn2 dnn y1b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmdp5 hnn dnn vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmdn5 hnn dnn vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * reset: summing nodes to vcmi and outputs shorted
 * The output gate pair works at mid-rail, where a 1.14 V supply leaves it little
