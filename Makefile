@@ -69,7 +69,7 @@ settle:
 # each block's shortest bench at the crossings, outside CI; build/signoff/crossings/spec/table.md has the figures
 CROSSINGS := ss_hot,ff_cold,ff_hot_low,ss_bcs,ff_wcs
 crossings: build layout
-	signoff sim benches/crossings.toml settle stab1 stab2 startup --corner $(CROSSINGS) -j 4 --out build/signoff/crossings
+	signoff sim benches/crossings.toml settle phases stab1 stab2 startup --corner $(CROSSINGS) -j 4 --out build/signoff/crossings
 
 # the tester's offset from Y against the offset bench's, two seeds at typical, outside CI;
 # build/signoff/tester/spec/table.md has the figures

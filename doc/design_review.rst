@@ -6,8 +6,8 @@ the requirements and the plan. Each row below is a failing case that they showed
 with the fix that the plan took and the run that covers it now. Rows R7 to R9 are
 cases from a second reading of the plan, checked against the first transistor
 circuits, R10 to R15 come from the review of the first circuit that
-converted, and R16 from a reading of the tracking run at fast after the first
-integrator was drawn.
+converted, R16 from a reading of the tracking run at fast after the first
+integrator was drawn, and R17 to R22 from the review of the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -158,9 +158,66 @@ integrator was drawn.
        leaves the summing nodes: the step that crosses zero is 1.0 mV larger,
        and the stage-1 fit of the tracking run at fast leaves 0.417 mV rms.
      - Can hide a loss of SNDR; the model misses it
-     - Not mended yet. Clocking both comparators by p1 removes it (0.0078 mV
-       rms at fast) but its tracking run at slow stops in ngspice, the same
-       way in three runs;
-       a decision hold removed it too and stopped six of eight runs.
-     - ``track.top_min_v``, printed; the design note on decisions reaching
-       the DAC; the pending list.
+     - Both comparators are clocked by p1, so they decide on the held outputs
+       after every reference switch has turned off with p2 (R17).
+     - ``phases.decision_margin_ns`` in the project's row ``decision_margin``
+       (1 ns), extracted, at every corner; ``track.top_min_v`` in the
+       project's row ``top_plate_floor`` (−0.1 V, the ``leak`` deck shows
+       why that level).
+   * - R17
+     - On the extraction p2d fell 7.2 to 7.4 ns after p2 at slow, after p1e
+       and p1 rose, so a reference switch on each plate was on with the input
+       switches for up to 2.7 ns a cycle.
+     - Ties the reference to the input
+     - Every first-integrator DAC gate takes p2 or p2b as a third input, so
+       the delay sets only the turn-on; the delay's inverters are two stages
+       of 2 µm and 1 µm after a 0.3 µm one, and the layout keeps its wires
+       short.
+     - ``phases`` deck on the extracted integ1 at every corner, rows
+       ``reference_off_gap`` and ``reference_on_gap`` (1 ns); planted fault
+       ``reference_gate_delayed``, caught by the first.
+   * - R18
+     - The reference gates were held only by a 3 µA bias unit, and the
+       switches' Cgd pushed dnn to 1.244 V with a 1.14 V supply and p2db to
+       −0.107 V.
+     - Stresses the switches, moves charge
+     - A hold device across each gate's bias unit is enabled by p2h, a second
+       delay of the same bias units that starts with the ramp and ends after
+       it. p2db is driven by a 2 µm inverter.
+     - ``phases.over_rail_mv`` and ``gate_high_v``/``gate_low_v``, printed at
+       every corner; ``settle.sum_min_v`` shows that the hold does not cut
+       the ramp short.
+   * - R19
+     - The tracking run stopped with "timestep too small" at DC levels other
+       than −6 dBFS.
+     - Main function measured at one level only
+     - R16 to R18 are mended, and the tracking run has no fallback, so a stop
+       fails it. With the combiner's inputs on plain loads the stopping
+       levels run through; with the co-simulated combiner two of five levels
+       still stop (see the design notes and the pending list).
+     - ``track`` at every corner in CI; ``make track-levels`` at nine levels,
+       recorded in the README.
+   * - R20
+     - The tracking rows averaged 100 cycles, not the specification's 128.
+     - Rows not the specification's figure
+     - The tracking run averages 128 cycles after 16, at every corner.
+     - ``track``; the before-stop check of the window.
+   * - R21
+     - The model set the transfer nonlinearity to zero while the linearity
+       bench read about 1050 ppm of FS from a line, and nothing printed the
+       noise terms' shares.
+     - SNDR not known to its margin
+     - The residue is 1.11 fF of wire between each Cs1 bottom plate and its
+       summing node, which the model now carries as a first-difference term
+       with k2, k3 and a reference gain from a short deck of its own; the
+       model's settling starts when the reference path turns on; the model
+       bench prints each noise term's share.
+     - ``model`` bench (``model.params``, the share table); tests
+       ``blocks_transfer_*``, ``model_shares_*``; the design note on the
+       linearity residue.
+   * - R22
+     - CI needed five to six hours of CPU, so a two-core machine would not
+       land.
+     - CI time
+     - Not mended here; the pending row ``cpu-time`` holds the figures.
+     - The README's CPU table.
