@@ -57,7 +57,9 @@ save v(vdd) v(xelvos.p1e) v(xelvos.p1) v(y1) v(y2)
 + v(xelvos.xinteg2.apy1) v(xelvos.xinteg2.apy1b) v(xelvos.xinteg2.apy2) v(xelvos.xinteg2.apy2b)
 + v(xelvos.xinteg2.any1) v(xelvos.xinteg2.any1b) v(xelvos.xinteg2.any2) v(xelvos.xinteg2.any2b)
 * The run powers up from zero, because the latches would make the operating point metastable.
-tran 0.1n $&tend 0 2n uic
+* A 2 ns step limit stopped the slow run at 134 ns, with the timestep too small while
+* the first comparator resolved on the rising supply, so the limit is 1 ns.
+tran 0.1n $&tend 0 1n uic
 
 * every time point, for the gaps that the post-processing script reads
 set wr_singlescale

@@ -730,3 +730,77 @@ the operating points of the clock and transfer decks fall back to a transient
 run with every gmin factor. Both decks start in reset and read nothing before
 a phase of the clock has set every node, so they take that fallback, which the
 held-phase network still refuses.
+
+Summing nodes beside the Cs1 bottom plates
+------------------------------------------
+
+On the layout before this change each Cs1 bottom plate had 1.115 fF to its own
+summing node (``Cw62`` for botp and sump, ``Cw23`` for botn and sumn) and
+0.066 fF to the other one. The linearity bench read 1004 ppm of FS from a line
+at typical.
+
+Cause: Magic counts fringe capacitance out to 8 µm from an edge. Trial
+extractions with the nets cut apart split the 1.115 fF into 0.67 fF from the
+Cs1 plates to the Ci1 units above and below them, 0.36 fF from the TopMetal2
+spines of the Ci1 top plates, which crossed the Cs1 row 3 µm from each Cs1
+plate, and 0.09 fF from the metal4 spines of the bottom plates where they
+passed the gaps between Ci1 units.
+
+Fix: no wire of a summing node comes within 8 µm of a Cs1 bottom plate, and the
+units and their order are unchanged.
+
+- The Ci1 top plates of rows 0 and 1 are taken down to their bus and stop
+  8 µm short of Cs1.
+- Rows 3 and 4 of each half join two TopMetal2 lines, each midway between the
+  gaps of its row, which drop to the buses over the dummy columns.
+- Each Cs1 top plate is taken from the centre of its column, the only place
+  8 µm clear of the next column's Cs1.
+- The Cs1 bottom plates are contacted inside their own margin, with no tab
+  into the gap, and run on metal3 under a vss strip on metal4 up to the top
+  dummy row.
+
+The trim's TopMetal2 lands 5 µm further left to make room for the outer drop,
+and the vss plane under the summing buses follows their longer ends.
+
+.. list-table:: Extracted coupling, fF
+   :header-rows: 1
+
+   * - Nets
+     - Before
+     - After
+   * - botp and sump, botn and sumn
+     - 1.115
+     - 0.595
+   * - botp and sumn, botn and sump
+     - 0.066
+     - 0.002
+   * - botp and topp, botn and topn
+     - 5.753
+     - 5.537
+   * - botp and topn, botn and topp
+     - 0.693
+     - 0.623
+   * - sump and sumn
+     - 41.4
+     - 63.9
+   * - sump and vss
+     - 62.7
+     - 94.4
+
+The summing nodes keep 0.161 and 0.220 fF to p1e and 0.143 and 0.176 fF to p2e,
+as before, and gain 0.001 fF to p1. The linearity bench now reads 573 ppm
+(``signoff sim signoff/elvos.toml linearity --corner tt``), integ1 settles in
+134.1 ns at slow against 133.8 ns before, and the ``phases`` deck reads the
+same gaps within 3 ps.
+
+What is left lies between the margin of each Cs1 bottom plate, 0.6 µm wide
+outside its MIM, and the top plates of the Ci1 units 1.3 µm away. In Magic's
+model only a MIM plate between those two layers would shield it, so nothing
+drawn in the gap helps. In a trial extraction with rows 0, 1, 3 and 4 moved
+4 µm further from the Cs1 row this part fell from 0.67 to 0.11 fF, and to
+nothing at 6.7 µm. That changes the array and its matching, so it is not done.
+
+With 2 ns as its step limit the ``phases`` deck stopped at 134 ns at slow on
+this extraction, with the timestep too small while the first comparator
+resolved on the rising supply. Its limit is now 1 ns, and a corner takes 210 to
+224 s.

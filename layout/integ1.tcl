@@ -598,11 +598,23 @@ proc draw_ota {y} {
 # belong to the sides p n n p n p p n, so the mirror about x = 0 exchanges the
 # halves and every capacitor of a side has its centroid at the centre. The
 # middle row is Cs1 and the other four rows are Ci1. Top plates are gathered on
-# TopMetal2 spines and bottom plates on metal4 spines under the units.
+# TopMetal2 and bottom plates on spines under the units.
+#
+# Magic extracts fringe capacitance out to 8 um from an edge, and no grounded
+# wire fits in the gaps between units. The summing nodes therefore keep their
+# TopMetal2 8 um clear of every Cs1 bottom plate. Rows 0 and 1 are taken down
+# to their bus directly. Rows 3 and 4 of each half join two lines, one over
+# each row midway between its gaps, which drop to the buses over the dummy
+# columns. Each Cs1 top plate is taken from the centre of its column, the only
+# place 8 um clear of both neighbours. What is left is about 0.15 fF from each
+# Cs1 bottom plate to the Ci1 units above and below it.
 
 set array_sides {p n n p n p p n}
 set array_pitch {20.0 20.7}
 set bus_y {topn -2.6 topp -7.0 sump -11.4 sumn -15.8}
+# heights of the lower and upper lines, x of the inner and outer drops
+set sum_lines {91.85 113.2}
+set sum_drops {89.0 95.6}
 
 # Give the lower left corner of the array and the plate size.
 proc array_origin {} {
@@ -613,7 +625,7 @@ proc array_origin {} {
 }
 
 proc draw_array {} {
-    global array_unit array_pitch array_sides bus_y arrayspine
+    global array_unit array_pitch array_sides bus_y sum_lines sum_drops arrayspine
     set w $array_unit
     lassign $array_pitch px py
     lassign [array_origin] x0 y0 plate
@@ -639,24 +651,53 @@ proc draw_array {} {
             set side [lindex $array_sides $c]
             set sign [expr {$side eq "p" ? -1 : 1}]
             if {$r == 2} {
+                # Cs1 bottom plate down to metal3 in its own margin, with no tab into the gaps
                 set xb [expr {$cx - 4 * $sign}]
-                set xt [expr {$cx - 5 * $sign}]
-                set net top$side
-            } else {
-                set xb [expr {$cx + 4 * $sign}]
-                set xt [expr {$cx + 5 * $sign}]
-                set net sum$side
+                set yv [expr {$cy - $half + 0.35}]
+                stack metal3 metal5 $xb $yv
+                lappend arrayspine(bot$side,$xb) $yv
+                via via6 $cx [expr {$cy - 4.0}]
+                via via6 $cx [expr {$cy + 4.0}]
+                lappend arrayspine(top$side,$cx) [expr {$cy + 4.0}]
+                continue
             }
-            # bottom plate tab and via to its metal4 spine
+
+            # Ci1 bottom plate tab and via to its metal4 spine
+            set xb [expr {$cx + 4 * $sign}]
             set yb [expr {$cy - $half}]
             rect metal5 [expr {$xb - 0.6}] [expr {$yb - 0.9}] [expr {$xb + 0.6}] [expr {$yb + 0.1}]
             via via4 $xb [expr {$yb - 0.55}]
-            lappend arrayspine([expr {$r == 2 ? "bot$side" : "out$side"}],$xb) [expr {$yb - 0.55}]
-            # top plate to its TopMetal2 spine
-            via via6 $xt [expr {$cy - 4.0}]
-            via via6 $xt [expr {$cy + 4.0}]
-            lappend arrayspine($net,$xt) [expr {$cy + 4.0}]
+            lappend arrayspine(out$side,$xb) [expr {$yb - 0.55}]
+
+            # Ci1 top plate, below Cs1 straight to the bus
+            set xt [expr {$cx + 6 * $sign}]
+            if {$r < 2} {
+                via via6 $xt [expr {$cy - 4.0}]
+                lappend arrayspine(sum$side,$xt) [expr {$cy - 4.0}]
+                continue
+            }
+
+            # above Cs1, the lower line for the net whose drop is inner in this half
+            set level [expr {($side eq "p") == ($cx < 0) ? 0 : 1}]
+            set yline [lindex $sum_lines $level]
+            set yfar [expr {$level == 0 ? [lindex $sum_lines 1] - 4.5 : [lindex $sum_lines 0] + 4.5}]
+            if {$r == 3 + $level} {
+                via via6 $xt $yline
+            } else {
+                via via6 $xt $yfar
+                vwire metal7 $xt $yline $yfar 2.2
+            }
+            lappend sumline(sum$side,$level,[expr {$cx < 0 ? -1 : 1}]) $xt
         }
+    }
+
+    # lines above Cs1 out to their drops
+    foreach key [array names sumline] {
+        lassign [split $key ,] net level end
+        set x [expr {$end * [lindex $sum_drops $level]}]
+        set xs [concat $sumline($key) $x]
+        hwire metal7 [lindex $sum_lines $level] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 2.2
+        lappend arrayspine($net,$x) [lindex $sum_lines $level]
     }
 
     # TopMetal2 spines down to the TopMetal1 buses
@@ -685,15 +726,15 @@ proc draw_buses {} {
     foreach {net y} $bus_y {
         set xs {}
         foreach key [array names arrayspine $net,*] { lappend xs [lindex [split $key ,] 1] }
-        set a [expr {[string match top* $net] ? -96.0 : [tcl::mathfunc::min {*}$xs] - 1.2}]
+        set a [expr {[string match top* $net] ? -100.0 : [tcl::mathfunc::min {*}$xs] - 1.2}]
         hwire metal6 $y $a [expr {[tcl::mathfunc::max {*}$xs] + 1.2}] 2.4
     }
     set lo [expr {[dict get $bus_y sumn] - 1.9}]
     set hi [expr {[dict get $bus_y sump] + 1.9}]
-    foreach {x1 x2} {-80 -4.5 4.5 80} {
+    foreach {x1 x2} {-98 -4.5 4.5 98} {
         rect metal5 $x1 $lo $x2 $hi
     }
-    foreach x {-80 80} {
+    foreach x {-98 98} {
         hwire metal5 [expr {($lo + $hi) / 2.0}] $x [expr {$x < 0 ? -102.5 : 102.5}] 1.0
         via via4 [expr {$x < 0 ? -102.0 : 102.0}] [expr {($lo + $hi) / 2.0}]
     }
@@ -1263,6 +1304,7 @@ vwire metal4 $xb $yb [ytap u3] 0.3
 
 puts "integ1: wiring"
 # array bottom plates
+set yexit [expr {[lindex [array_origin] 1] + 6 * [lindex $array_pitch 1]}]
 foreach key [array names arrayspine] {
     lassign [split $key ,] net x
     set ys $arrayspine($key)
@@ -1273,9 +1315,16 @@ foreach key [array names arrayspine] {
             spine $net $x $chans [tcl::mathfunc::max {*}$ys] 0.4
         }
         bot* {
+            # Up to the top dummy row the Cs1 bottom plates run on metal3 under a vss
+            # strip on metal4, which hides them from the Ci1 top plates across the gaps.
+            set ylow [tcl::mathfunc::min {*}$ys]
+            vwire metal3 $x $ylow [expr {$yexit + 2.8}] 0.3
+            rect metal4 [expr {$x - 0.4}] [expr {$ylow + 0.45}] [expr {$x + 0.4}] [expr {$yexit + 1.8}]
+            via via4 $x [expr {$yexit + 1.4}]
+            via via3 $x [expr {$yexit + 2.8}]
             set chans {u1.b}
             if {abs(abs($x) - 6) < 0.01} { set chans {u1.b u2.b} }
-            spine $net $x $chans [tcl::mathfunc::min {*}$ys] 0.4
+            spine $net $x $chans [expr {$yexit + 2.8}] 0.4
         }
     }
 }
@@ -1348,8 +1397,8 @@ for {set bit 0} {$bit < 6} {incr bit} {
 foreach {half ybus} [list p [dict get $bus_y topp] n [dict get $bus_y topn]] {
     lassign $trimbus(sheet$half) xs ysheet
     vwire metal7 $xs $ybus $ysheet 2.2
-    hwire metal7 $ybus $xs -95.0 2.2
-    via via6 -95.0 $ybus
+    hwire metal7 $ybus $xs -100.0 2.2
+    via via6 -100.0 $ybus
 }
 
 # corridors
