@@ -33,11 +33,17 @@ proc ngspice_run {deck {fallbacks {{.option method=trap} {.option gmin=1e-10 itl
 }
 
 # Run ngspice once and return its log, whatever happened.
+# Its notes on stderr are appended after its output rather than mixed in, because
+# a note written in the middle of an output line breaks that line's figure.
 proc ngspice_once {deck} {
     set folder [file dirname $deck]
     set log [file rootname $deck].log
-    set status [catch {exec sh -c {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1} sh $folder [file tail $deck] [file tail $log]} message]
-    set text [read_text $log]
+    set notes [file rootname $deck].notes
+    set status [catch {exec sh -c {cd "$1" && exec ngspice -b "$2" > "$3" 2> "$4"} sh $folder \
+        [file tail $deck] [file tail $log] [file tail $notes]} message]
+    set text "[read_text $log][read_text $notes]"
+    write_text $log $text
+    file delete $notes
     if {$status && ![regexp -nocase {timestep too small} $text]} {
         error "ngspice failed on $deck: $message"
     }
