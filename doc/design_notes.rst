@@ -556,10 +556,9 @@ estimates.
 Fix: each gate of the first integrator's DAC takes p2 (or p2b) as a third input,
 dpp = nand(p2, p2d, y1) and dnp = nor(p2b, p2db, y1), so the delay sets only
 the turn-on. The delay's weak inverter now drives one gate (dlyb), and two
-inverters of 2 µm and 1 µm drive p2d and p2db. Once a gate's ramp has turned
-its switch well on, a sense inverter (threshold near 0.35 V for a PMOS gate and
-0.8 V for an NMOS gate) enables a 1 µm or 2 µm hold device across the bias
-unit, and the series p2 device releases it at the end of the phase. The
+inverters of 2 µm and 1 µm drive p2d and p2db. A 1 µm or 2 µm hold device
+across each gate's bias unit holds the gate at its rail once the ramp is done,
+and the series p2 device releases it at the end of the phase. The
 layout was redrawn with the delay chain in one place, which cut the wire on
 dly from about 30 fF to 8.2 fF and on p2db from 33 fF to 19 fF. On the
 extracted integ1 the ``phases`` deck reads, at typical, slow and fast, the last
@@ -571,6 +570,28 @@ falls, and no gate more than 18.8 mV past a rail. The rows
 at 1 ns or more, and the planted fault ``reference_gate_delayed`` (the third
 inputs wired to p2d and p2db in the schematic and the layout) reads
 0.75 to 0.89 ns and fails the first.
+
+The first hold was enabled by a sense inverter on each gate (threshold near
+0.35 V for a PMOS gate and 0.8 V for an NMOS gate). In ``signoff sim`` of
+``settle`` on the extraction the lowest summing node then read −0.003 V at
+typical and −0.015 V at slow, against 0.111 V before. A run of the slow deck
+with the gates saved showed why: the NMOS switch to VREFN only starts to
+conduct near 0.7 V on its gate, so the sense inverter snapped the gate from
+0.71 V to 1.06 V in 0.7 ns, the bottom plate fell 0.45 V in 0.9 ns and the
+summing node followed it to 0.068 V. The PMOS gate snapped the same way from
+0.31 V. The sense inverter cut short the very ramp that keeps the summing
+nodes above VSS.
+
+Fix: the hold devices are enabled by p2h, a second delay of one 3 µA bias unit
+into 69 fF that starts when p2d rises. The ramps and this delay run on the same
+bias units, so the hold comes after the ramp at every corner. On the schematic
+the lowest summing node then read 0.044 V at typical and 0.041 V at slow
+(``signoff sim`` of ``settle --schematic``). The fast run of that deck stopped
+with "timestep too small" at 786.9 ns, while the integrators were still held
+in reset, where the fastest nodes were the clock generator's slow sense node
+falling at 0.27 V/ns, and with cshunt at 1.05 fF instead of 1 fF, or the hold
+capacitor at 6.7 µm instead of 6.8 µm, the same deck ran through and read
+0.032 V.
 
 Operating point of an offset session
 ------------------------------------
