@@ -767,25 +767,32 @@ and the vss plane under the summing buses follows their longer ends.
 
    * - Nets
      - Before
-     - After
+     - Wiring kept clear
+     - Cs1 row apart
    * - botp and sump, botn and sumn
      - 1.115
      - 0.595
+     - 0.0999
    * - botp and sumn, botn and sump
      - 0.066
+     - 0.002
      - 0.002
    * - botp and topp, botn and topn
      - 5.753
      - 5.537
+     - 5.572
    * - botp and topn, botn and topp
      - 0.693
+     - 0.623
      - 0.623
    * - sump and sumn
      - 41.4
      - 63.9
+     - 64.5
    * - sump and vss
      - 62.7
      - 94.4
+     - 97.2
 
 The summing nodes keep 0.161 and 0.220 fF to p1e and 0.143 and 0.176 fF to p2e,
 as before, and gain 0.001 fF to p1. The linearity bench now reads 573 ppm
@@ -793,12 +800,17 @@ as before, and gain 0.001 fF to p1. The linearity bench now reads 573 ppm
 134.1 ns at slow against 133.8 ns before, and the ``phases`` deck reads the
 same gaps within 3 ps.
 
-What is left lies between the margin of each Cs1 bottom plate, 0.6 µm wide
-outside its MIM, and the top plates of the Ci1 units 1.3 µm away. In Magic's
-model only a MIM plate between those two layers would shield it, so nothing
-drawn in the gap helps. In a trial extraction with rows 0, 1, 3 and 4 moved
-4 µm further from the Cs1 row this part fell from 0.67 to 0.11 fF, and to
-nothing at 6.7 µm. That changes the array and its matching, so it is not done.
+The 0.595 fF that the wiring left lay between the margin of each Cs1 bottom
+plate, 0.6 µm wide outside its MIM, and the top plates of the Ci1 units 1.3 µm
+away. In Magic's model only a MIM plate between those two layers would shield
+it, so nothing drawn in the gap helps. The Ci1 rows therefore stand 4.035 µm
+further from the Cs1 row, above and below alike. That is the least space that
+holds each bottom plate under 0.1 fF to its own summing node (0.1001 fF at
+4.03 µm and 0.1010 fF at 4 µm). The columns, the dummy ring and the centroid
+of every capacitor are unchanged, and the array is 8.07 µm taller. The last
+column of the table is that extraction, which also has the hold delay of the
+reference gates drawn. The linearity bench then reads 120 ppm, against 573 ppm
+with the wiring kept clear, and integ1 settles in 134.2 ns at slow.
 
 With 2 ns as its step limit the ``phases`` deck stopped at 134 ns at slow on
 this extraction, with the timestep too small while the first comparator

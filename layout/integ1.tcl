@@ -368,11 +368,13 @@ array set logic {
     r1 {2 0.13 1}   r2 {2 0.13 1}   r3 {0.5 0.13 1}  r4 {0.5 0.13 1}  r5 {1 0.13 1}  r6 {0.5 0.13 1}
     t1 {6 2 1}      t2 {1 0.13 1}   t3 {1 0.13 1}    t4 {0.3 1 1}     t5 {0.3 1 1}
     t6 {2 0.13 1}   t7 {1 0.13 1}   t8 {2 0.13 1}    t9 {1 0.13 1}    delay 5.76
+    h1 {6 2 1}      h2 {1 0.13 1}   h3 {1 0.13 1}    h4 {0.3 1 1}     h5 {0.3 1 1}
+    h6 {1 0.13 1}   h7 {0.5 0.13 1} h8 {1 0.13 1}    h9 {0.5 0.13 1}  hold 6.8
     s1 {1 0.13 1}   s2 {1 0.13 1}   s3 {1 0.13 1}    s4 {1 0.13 1}    s5 {4 0.13 1}  s6 {2 0.13 1}
-    ap0 {1 0.13 1}  ap1 {1 0.13 1}  ap2 {1 0.13 1}   ap5 {0.3 1 1}
-    an0 {1 0.13 1}  an1 {1 0.13 1}  an2 {1 0.13 1}   an3 {2.4 3 1}    an4 {1 0.13 1}  an5 {1 0.13 1}
-    bp0 {2 0.13 1}  bp1 {2 0.13 1}  bp2 {2 0.13 1}   bp3 {6 2 1}      bp4 {2 0.13 1}  bp5 {1 0.13 1}
-    bn0 {0.5 0.13 1} bn1 {0.5 0.13 1} bn2 {0.5 0.13 1} bn5 {0.3 1 1}
+    ap0 {1 0.13 1}  ap1 {1 0.13 1}  ap2 {1 0.13 1}
+    an0 {1 0.13 1}  an1 {1 0.13 1}  an2 {1 0.13 1}   an3 {2.4 3 1}    an4 {1 0.13 1}
+    bp0 {2 0.13 1}  bp1 {2 0.13 1}  bp2 {2 0.13 1}   bp3 {6 2 1}      bp4 {2 0.13 1}
+    bn0 {0.5 0.13 1} bn1 {0.5 0.13 1} bn2 {0.5 0.13 1}
 }
 
 array set trimsize {
@@ -606,14 +608,22 @@ proc draw_ota {y} {
 # to their bus directly. Rows 3 and 4 of each half join two lines, one over
 # each row midway between its gaps, which drop to the buses over the dummy
 # columns. Each Cs1 top plate is taken from the centre of its column, the only
-# place 8 um clear of both neighbours. What is left is about 0.15 fF from each
-# Cs1 bottom plate to the Ci1 units above and below it.
+# place 8 um clear of both neighbours.
+#
+# The Cs1 row stands further from the Ci1 rows than they stand from each other.
+# The margin of each Cs1 bottom plate couples by fringe to the Ci1 top plates
+# across the gap, and only distance removes it. The extra space is the same
+# above and below, so every capacitor keeps its centroid at the centre.
 
 set array_sides {p n n p n p p n}
 set array_pitch {20.0 20.7}
+# Extra space above and below the Cs1 row. 4.035 um is the least that keeps each
+# Cs1 bottom plate under 0.1 fF to its own summing node.
+set cs1_apart 4.035
 set bus_y {topn -2.6 topp -7.0 sump -11.4 sumn -15.8}
-# heights of the lower and upper lines, x of the inner and outer drops
-set sum_lines {91.85 113.2}
+# heights of the lower and upper lines from the centres of rows 3 and 4,
+# x of the inner and outer drops
+set sum_lines {-0.65 0.0}
 set sum_drops {89.0 95.6}
 
 # Give the lower left corner of the array and the plate size.
@@ -624,17 +634,33 @@ proc array_origin {} {
     list [expr {-(10 * $px - ($px - $plate)) / 2.0}] 0.0 $plate
 }
 
+# Give the centre height of an array row, the dummy rows being -1 and 5.
+proc array_row_y {r} {
+    global array_pitch cs1_apart
+    lassign [array_origin] x0 y0 plate
+    set y [expr {$y0 + ($r + 1) * [lindex $array_pitch 1] + $plate / 2.0}]
+    if {$r >= 2} { set y [expr {$y + $cs1_apart}] }
+    if {$r >= 3} { set y [expr {$y + $cs1_apart}] }
+    return $y
+}
+
+# Give the top edge of the top dummy row.
+proc array_top {} {
+    expr {[array_row_y 5] + [lindex [array_origin] 2] / 2.0}
+}
+
 proc draw_array {} {
     global array_unit array_pitch array_sides bus_y sum_lines sum_drops arrayspine
     set w $array_unit
-    lassign $array_pitch px py
+    set px [lindex $array_pitch 0]
     lassign [array_origin] x0 y0 plate
     set half [expr {$plate / 2.0}]
     set inner [expr {$w / 2.0 - 0.2}]
+    set lines [list [expr {[array_row_y 3] + [lindex $sum_lines 0]}] [expr {[array_row_y 4] + [lindex $sum_lines 1]}]]
     for {set c -1} {$c <= 8} {incr c} {
         for {set r -1} {$r <= 5} {incr r} {
             set cx [expr {$x0 + ($c + 1) * $px + $half}]
-            set cy [expr {$y0 + ($r + 1) * $py + $half}]
+            set cy [array_row_y $r]
             cap array_${c}_$r $w $cx $cy
             if {$c < 0 || $c > 7 || $r < 0 || $r > 4} {
                 # join each dummy to the next one along the ring
@@ -643,8 +669,9 @@ proc draw_array {} {
                     rect metal6 [expr {$cx + $inner - 0.1}] [expr {$cy - $inner}] [expr {$cx + $px - $inner + 0.1}] [expr {$cy + $inner}]
                 }
                 if {($c == -1 || $c == 8) && $r < 5} {
-                    rect metal5 [expr {$cx - $half}] [expr {$cy + $half - 0.1}] [expr {$cx + $half}] [expr {$cy + $py - $half + 0.1}]
-                    rect metal6 [expr {$cx - $inner}] [expr {$cy + $inner - 0.1}] [expr {$cx + $inner}] [expr {$cy + $py - $inner + 0.1}]
+                    set next [array_row_y [expr {$r + 1}]]
+                    rect metal5 [expr {$cx - $half}] [expr {$cy + $half - 0.1}] [expr {$cx + $half}] [expr {$next - $half + 0.1}]
+                    rect metal6 [expr {$cx - $inner}] [expr {$cy + $inner - 0.1}] [expr {$cx + $inner}] [expr {$next - $inner + 0.1}]
                 }
                 continue
             }
@@ -679,8 +706,8 @@ proc draw_array {} {
 
             # above Cs1, the lower line for the net whose drop is inner in this half
             set level [expr {($side eq "p") == ($cx < 0) ? 0 : 1}]
-            set yline [lindex $sum_lines $level]
-            set yfar [expr {$level == 0 ? [lindex $sum_lines 1] - 4.5 : [lindex $sum_lines 0] + 4.5}]
+            set yline [lindex $lines $level]
+            set yfar [expr {$level == 0 ? [lindex $lines 1] - 4.5 : [lindex $lines 0] + 4.5}]
             if {$r == 3 + $level} {
                 via via6 $xt $yline
             } else {
@@ -696,8 +723,8 @@ proc draw_array {} {
         lassign [split $key ,] net level end
         set x [expr {$end * [lindex $sum_drops $level]}]
         set xs [concat $sumline($key) $x]
-        hwire metal7 [lindex $sum_lines $level] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 2.2
-        lappend arrayspine($net,$x) [lindex $sum_lines $level]
+        hwire metal7 [lindex $lines $level] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 2.2
+        lappend arrayspine($net,$x) [lindex $lines $level]
     }
 
     # TopMetal2 spines down to the TopMetal1 buses
@@ -710,7 +737,7 @@ proc draw_array {} {
     }
 
     # dummies: both plates to vss through the corridors
-    set cy [expr {$y0 + 3 * $py + $half}]
+    set cy [array_row_y 2]
     foreach sign {-1 1} {
         set xv [expr {$sign * -100.7}]
         rect metal6 [expr {$sign * -101.6}] [expr {$cy - 0.85}] [expr {$sign * -98.2}] [expr {$cy + 0.85}]
@@ -776,8 +803,8 @@ proc draw_t1 {y} {
 # PMOS over an NMOS in the same place.
 
 # Timing columns from the left: PMOS name, size, drain, source and gate, then
-# the same for the NMOS. The delay capacitor takes the NMOS place under mt1,
-# so dly stays next to the chain.
+# the same for the NMOS. Each delay capacitor takes the NMOS place under its
+# bias unit, so dly and dlyh stay next to their chains.
 set timing {
     mr1 r1 mr2 VDD p2b     mr3 r3 p2r VSS p2b
     mr2 r2 p2r mr2 rst     mr4 r4 p2r VSS rst
@@ -790,6 +817,11 @@ set timing {
     ms1 s1 shb VDD p2r     ms3 s3 shb mss p2r
     ms2 s2 shb VDD p2db    ms4 s4 mss VSS p2db
     ms5 s5 sh VDD shb      ms6 s6 sh VSS shb
+    mh1 h1 mhs VDD vbp     c_hold hold {} {} {}
+    mh2 h2 dlyh mhs p2db   mh3 h3 dlyh VSS p2db
+    mh4 h4 dlyhb VDD dlyh  mh5 h5 dlyhb VSS dlyh
+    mh6 h6 p2h VDD dlyhb   mh7 h7 p2h VSS dlyhb
+    mh8 h8 p2hb VDD p2h    mh9 h9 p2hb VSS p2h
 }
 
 # Switch and gating columns of the p half from the middle outwards: PMOS names
@@ -803,27 +835,27 @@ set gating {
     mbp2 mdp2 bp2 dnp mbp y1        mbn2 mdn2 bn2 dnp VSS y1
     map2 mcp2 ap2 dpp VDD y1        man2 mcn2 an2 map mas y1
     mbp3 mdp3 bp3 mbs VDD vbp       man3 mcn3 an3 mas VSS vbn
-    mbp4 mdp4 bp4 mbs VDD hnp       man4 mcn4 an4 mas VSS hpp
-    map5 mcp5 ap5 hpp VDD dpp       man5 mcn5 an5 hpp VSS dpp
-    mbp5 mdp5 bp5 hnp VDD dnp       mbn5 mdn5 bn5 hnp VSS dnp
+    mbp4 mdp4 bp4 mbs VDD p2hb      man4 mcn4 an4 mas VSS p2h
     mrpp mrpn ref_p botp vrefp dpp  mrnp mrnn ref_n botp vrefn dnp
     mipp mipn in_p vinp botp p1b    minp minn in_n vinp botp p1
 }
 
 # p half nets and their n half mirrors
 set n_half {
-    botp botn  vinp vinn  dpp dpn  dnp dnn  y1 y1b  hpp hpn  hnp hnn
+    botp botn  vinp vinn  dpp dpn  dnp dnn  y1 y1b
     mak mck    map mcn    mas mcs  mbk mdk  mbp mdp mbs mds
 }
 
-set u1_top {{p2db} {sh} {p2d} {p2} {p2b} {p1} {y1 y1b} {vbn} {hpp hpn} {dpp dpn} {dnp dnn}}
-set u1_bot {{dpp dpn} {dnp dnn} {hpp hpn} {hnp hnn} {mak mck} {map mcn} {mas mcs} {botp} {botn} {vinp vinn} {vrefn}}
-set u2_top {{p1b} {p2b} {p2} {y1 y1b} {vbp} {p2db} {shb} {p2d} {hnp hnn} {dpp dpn} {dnp dnn}}
-set u2_bot {{dpp dpn} {dnp dnn} {hpp hpn} {hnp hnn} {mbk mdk} {mbp mdp} {mbs mds} {botp} {botn} {vinp vinn} {vrefp}}
-set u3_top {{p2b} {rst} {p2r} {shb} {p2db} {p2d} {p2rb} {dlyb} {dly}}
-set u3_bot {{dly} {dlyb} {p2rb} {mss} {shb} {p2r} {p2d} {p2db} {sh}}
-set u4_top {{p2b} {rst} {p2r} {vbp} {shb} {p2db} {p2d} {p2rb} {dlyb} {dly}}
-set u4_bot {{dly} {dlyb} {mts} {p2rb} {mr2} {p2r} {p2d} {p2db} {shb} {sh}}
+set u1_top {{p2db} {sh} {p2d} {p2h} {p2} {p2b} {p1} {y1 y1b} {vbn} {dpp dpn} {dnp dnn}}
+set u1_bot {{dpp dpn} {dnp dnn} {mak mck} {map mcn} {mas mcs} {botp} {botn} {vinp vinn} {vrefn}}
+set u2_top {{p1b} {p2b} {p2} {y1 y1b} {vbp} {p2db} {shb} {p2d} {p2hb} {dpp dpn} {dnp dnn}}
+set u2_bot {{dpp dpn} {dnp dnn} {mbk mdk} {mbp mdp} {mbs mds} {botp} {botn} {vinp vinn} {vrefp}}
+# The hold delay lies right of the plate-share columns, so its nets share lanes
+# with those of the reference delay.
+set u3_top {{p2b} {rst} {p2r} {shb} {p2db} {p2d p2h} {p2rb} {dlyb dlyhb} {dly dlyh}}
+set u3_bot {{dly dlyh} {dlyb dlyhb} {p2rb} {mss} {shb} {p2r} {p2d p2h} {p2db p2hb} {sh}}
+set u4_top {{p2b} {rst} {p2r} {vbp} {shb} {p2db} {p2d p2h} {p2rb} {dlyb dlyhb} {dly dlyh}}
+set u4_bot {{dly dlyh} {dlyb dlyhb} {mts mhs} {p2rb} {mr2} {p2r} {p2d p2h} {p2db p2hb} {shb} {sh}}
 
 # Look a part up in the logic sizes, then in the switch sizes.
 proc size_of {part} {
@@ -831,6 +863,9 @@ proc size_of {part} {
     if {[info exists logic($part)]} { return $logic($part) }
     return $sw($part)
 }
+
+# Tell a delay capacitor from an NMOS in the timing table.
+proc is_cap {name} { string match c_* $name }
 
 # Give the outer width of a device from its size entry.
 proc outer {type size} {
@@ -866,7 +901,7 @@ proc draw_upper {ybottom} {
     set tall [dict create u1 [lindex [finger $sw(join_n)] 0] u2 [lindex [finger $sw(join_p)] 0]]
     foreach {pname ppart pa pb pg nname npart na nb ng} $timing {
         dict lappend tall u4 [lindex [finger $logic($ppart)] 0]
-        if {$nname ne "c_delay"} { dict lappend tall u3 [lindex [finger $logic($npart)] 0] }
+        if {![is_cap $nname]} { dict lappend tall u3 [lindex [finger $logic($npart)] 0] }
     }
     foreach {pp pn ppart pa pb pg np nn npart na nb ng} $gating {
         dict lappend tall u2 [lindex [finger [size_of $ppart]] 0]
@@ -884,8 +919,8 @@ proc draw_upper {ybottom} {
     set x 0.0
     foreach {pname ppart pa pb pg nname npart na nb ng} $timing {
         set width [outer pmos $logic($ppart)]
-        if {$nname eq "c_delay"} {
-            set width [expr {max($width, $logic(delay) + 5.4)}]
+        if {[is_cap $nname]} {
+            set width [expr {max($width, $logic($npart) + 5.4)}]
         } else {
             set width [expr {max($width, [outer nmos $logic($npart)])}]
         }
@@ -904,22 +939,25 @@ proc draw_upper {ybottom} {
         set left [expr {$left + $shift}]
         set slot($pname) [list $left $width]
         lappend pmos [centred pmos $pname $logic($ppart) $left $width]
-        if {$nname ne "c_delay"} { lappend nmos [centred nmos $nname $logic($npart) $left $width] }
+        if {![is_cap $nname]} { lappend nmos [centred nmos $nname $logic($npart) $left $width] }
     }
 
-    # spines in the gaps after their columns; the capacitor to the right of its column
-    foreach {net name} {p2rb mr5 dlyb mt4 p2d mt6 p2db mt8 shb ms2 sh ms5} {
+    # spines in the gaps after their columns; each capacitor to the right of its column
+    foreach {net name} {p2rb mr5 dlyb mt4 p2d mt6 p2db mt8 shb ms2 sh ms5 dlyhb mh4 p2h mh6 p2hb mh8} {
         lassign $slot($name) left width
         set upper_x($net) [expr {$left + $width + $gap / 2.0}]
     }
-    lassign $slot(mt1) left width
-    set upper_x(delay) [expr {$left + $width - $logic(delay) / 2.0 - 3.3}]
+    foreach {pname ppart pa pb pg nname npart na nb ng} $timing {
+        if {![is_cap $nname]} continue
+        lassign $slot($pname) left width
+        set upper_x($nname) [expr {$left + $width - $logic($npart) / 2.0 - 3.3}]
+    }
 
     set y [row u4 pmos vdd $y $u4_top $u4_bot $pmos]
     set y [row u3 nmos vss $y $u3_top $u3_bot $nmos]
     foreach {pname ppart pa pb pg nname npart na nb ng} $timing {
         connect $pname $pa $pb $pg u4
-        if {$nname ne "c_delay"} { connect $nname $na $nb $ng u3 }
+        if {![is_cap $nname]} { connect $nname $na $nb $ng u3 }
     }
 
     # switch and gating columns, the widest device of each setting the pitch
@@ -938,7 +976,7 @@ proc draw_upper {ybottom} {
         set edge($np) [expr {$x + $width}]
         set x [expr {$x + $width + 1.5}]
     }
-    foreach {net name} {dnp man2 dpp man3 hpp man4 hnp man5} {
+    foreach {net name} {dnp man2 dpp man3} {
         set upper_x($net) [expr {$edge($name) + 0.75}]
     }
     # p2 and p2b join the two gating rows beside the first column, so their long
@@ -1269,7 +1307,7 @@ set y [draw_t1 -18.2]
 set yota [draw_ota [expr {$y - 0.3}]]
 set yg [channel g [expr {$yota - 0.3}] {{vss} {vdd} {vcmo} {vt5} {vt7}}]
 puts "integ1: bottom-plate switches and timing"
-lassign [draw_upper 145.0] yupper ytop
+lassign [draw_upper [expr {[array_top] + 1.4}]] yupper ytop
 puts "integ1: trim array and bit slices"
 draw_trim_array
 draw_trim_logic [expr {[trim_y 0] - [lindex $trim_pitch 2] - 1.8}]
@@ -1292,19 +1330,21 @@ foreach side {p n} sign {-1 1} {
     spine out$side $xb {o7.b} $yb
 }
 
-# delay capacitor in its column of the timing rows
+# delay capacitors in their columns of the timing rows
 set ydly [expr {([ytap u3] + [ytap u4]) / 2.0}]
-cap c_delay $logic(delay) $upper_x(delay) $ydly
-lassign [cap_terms $logic(delay) $upper_x(delay) $ydly] xt yt xb yb
-spine dly $xt {u3.t u3.b u4.t u4.b} $yt
-strip_to u3 $xb
-vwire metal4 $xb $yb [ytap u3] 0.3
+foreach {name net size} {c_delay dly delay c_hold dlyh hold} {
+    cap $name $logic($size) $upper_x($name) $ydly
+    lassign [cap_terms $logic($size) $upper_x($name) $ydly] xt yt xb yb
+    spine $net $xt {u3.t u3.b u4.t u4.b} $yt
+    strip_to u3 $xb
+    vwire metal4 $xb $yb [ytap u3] 0.3
+}
 
 # Wiring
 
 puts "integ1: wiring"
 # array bottom plates
-set yexit [expr {[lindex [array_origin] 1] + 6 * [lindex $array_pitch 1]}]
+set yexit [expr {[array_row_y 5] - [lindex [array_origin] 2] / 2.0}]
 foreach key [array names arrayspine] {
     lassign [split $key ,] net x
     set ys $arrayspine($key)
@@ -1353,7 +1393,6 @@ spine y1 -58 {u1.t u2.t} $ytop
 spine y1b 58 {u1.t u2.t} $ytop
 foreach {net mate chans} {
     dpp dpn {u1.t u1.b u2.b u2.t}  dnp dnn {u1.t u1.b u2.b u2.t}
-    hpp hpn {u1.t u1.b u2.b}       hnp hnn {u1.b u2.b u2.t}
 } {
     spine $net [expr {-$upper_x($net)}] $chans
     spine $mate $upper_x($net) $chans
@@ -1363,6 +1402,8 @@ foreach {net chans} {
     dlyb {u3.t u3.b u4.t u4.b}           p2rb {u3.t u3.b u4.t u4.b}
     sh {u1.t u3.b u4.b}                  shb {u2.t u3.t u3.b u4.t u4.b}
     p2 {u1.t u2.t}                       p2b {u1.t u2.t u3.t}
+    dlyhb {u3.t u3.b u4.t u4.b}          p2h {u1.t u3.t u3.b u4.t u4.b}
+    p2hb {u2.t u3.b u4.b}
 } {
     spine $net $upper_x($net) $chans
 }
