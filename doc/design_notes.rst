@@ -74,10 +74,12 @@ Five-cycle runs gave 2865 points without one and about 5100 with the combiner
 Cause, found later: ngspice cuts ``trtol`` from 7 to 1 whenever a deck holds
 XSPICE devices, so each step is judged seven times more strictly.
 
-Fix: the sign-off configuration sets ``xtrtol=7``, which keeps the analog
-default. The combiner samples decisions that settled nanoseconds before its
-clock, so the timing of its events needs no more. A five-cycle run then took
-2995 time points against 5529.
+Fix, later withdrawn: the sign-off configuration set ``xtrtol=7``, which kept
+the analog default. A five-cycle run then took 2995 time points against 5529.
+With it the tracking run stopped at some DC levels (see the entry on stops
+of the tracking run at other DC levels), so
+the configuration now keeps ngspice's own trtol for decks with XSPICE devices,
+and the tracking run costs about twice the CPU.
 
 Timestep too small at clock edges
 ---------------------------------
@@ -592,6 +594,61 @@ in reset, where the fastest nodes were the clock generator's slow sense node
 falling at 0.27 V/ns, and with cshunt at 1.05 fF instead of 1 fF, or the hold
 capacitor at 6.7 µm instead of 6.8 µm, the same deck ran through and read
 0.032 V.
+
+Stops of the tracking run at other DC levels
+--------------------------------------------
+
+With the reference gating and the decisions repaired, ``signoff sim`` of
+``track`` at typical with the schematic integ1 ran through at −0.8, 0.2 and
+0.501187 FS but stopped at −0.4 FS (44.8423 µs) and at 0 FS (41.3117 µs), each
+with "timestep too small, cause unrecorded" and a step of 2.5e-20 s. The
+tracking run now has no fallback, so such a stop fails it.
+
+The cause was split as follows, all at 0 FS unless said otherwise:
+
+- The same deck with the combiner's inputs on plain loads of its capacitance
+  (10, 10, 3 and 5 fF) ran to its end.
+- With the co-simulation's output delay at 50 ns instead of 1 ns (d_cosim
+  truncates an accepted step when Icarus answers more than that delay before
+  its end), both levels stopped at the same times as before, so the
+  combiner's output path is not involved.
+- The same deck with the combiner's input bridges printed (``eprint``) showed
+  no input event within 190 ns before the stop. The last accepted point lay
+  3.1 ns after CLK began to fall and 0.7 ns before p1 fell, with every node of
+  the clock generator and the comparators at its rail or on an ordinary edge.
+- Run to 41.3117 µs with every node saved, or paused at 41.31 µs and stepped
+  one point at a time, the deck ran past the stop, so the stop depends on the
+  sequence of steps and not on one node's value.
+- With ngspice's own trtol of 1 for XSPICE decks in place of the project's
+  ``xtrtol=7``, both levels ran through.
+
+An adc_bridge asks for an event at the current time whenever one of its
+analog inputs crosses its threshold in an analog call (read in ngspice's
+code model), which includes the Newton iterations of a step that is later
+rejected. With a truncation tolerance seven times looser, steps near the
+clock edges were long enough for such requests to cut them back repeatedly.
+This reading of the cause was not traced inside ngspice.
+
+Fix: the configuration keeps ngspice's own trtol for XSPICE decks. At typical
+on the schematic, ``signoff sim`` of ``track`` at the nine levels of
+``make track-levels`` (−0.8 to 0.8 FS) then ran through at every level,
+with tracking errors of 0 to 0.0481 % FS and lowest top plates of 0.086 to
+0.152 V, about twice the CPU of a run with ``xtrtol=7``.
+
+Figures broken by ngspice's notes
+---------------------------------
+
+``signoff sim`` of ``stab1`` at slow failed with "the run printed no figure
+ph2_swing_pos_v", although the deck had printed it. In the log, the line read
+"re", then ngspice's note "Starting dynamic gmin stepping", then
+"sult 2 swing_pos_v 0.300282".
+
+Cause: every deck ran with its output and its notes in one file. The notes
+go to stderr unbuffered and the output to stdout in blocks, so a note can land
+in the middle of an output line.
+
+Fix: the benches write ngspice's notes to a file of their own and append them
+to the log after the run.
 
 Operating point of an offset session
 ------------------------------------
