@@ -895,11 +895,18 @@ rusage cputime
 # the second, so every reference gate turns on once.
 # Each phase also carries the top level's wire estimate and the gates of the
 # second integrator and both comparators.
+# An extracted integ1 carries its ladder flattened, so the ladder alone then
+# comes from its schematic.
 proc clock_deck {header netlist folder root} {
     set deck [file join $folder model_clock.sp]
-    write_deck $deck [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root] {* Elvos clock phases and reference delay
+    set ladder ""
+    if {![regexp -line -nocase {^\.subckt\s+ladder\s} [read_text $netlist]]} {
+        set ladder ".include $root/spice/ladder.spice"
+    }
+    write_deck $deck [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @LADDER@ $ladder] {* Elvos clock phases and reference delay
 .include @HEADER@
 .include @NETLIST@
+@LADDER@
 .include @ROOT@/benches/supplies.sp
 .param period=390.625n clock_delay=0
 .option method=gear reltol=1e-4 abstol=1e-11
