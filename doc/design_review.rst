@@ -193,8 +193,9 @@ integrator was drawn, and R17 to R22 from the review of the drawn core.
      - Main function measured at one level only
      - R16 to R18 are mended, and the tracking run has no fallback, so a stop
        fails it. With the combiner's inputs on plain loads the stopping
-       levels run through; with the co-simulated combiner two of five levels
-       still stop (see the design notes and the pending list).
+       levels ran through; with the co-simulated combiner two of five levels
+       still stopped until the configuration stopped loosening ngspice's
+       trtol for decks with XSPICE devices (see the design notes).
      - ``track`` at every corner in CI; ``make track-levels`` at nine levels,
        recorded in the README.
    * - R20
@@ -209,7 +210,9 @@ integrator was drawn, and R17 to R22 from the review of the drawn core.
      - SNDR not known to its margin
      - The residue is 1.11 fF of wire between each Cs1 bottom plate and its
        summing node, which the model now carries as a first-difference term
-       with k2, k3 and a reference gain from a short deck of its own; the
+       with k2, k3 and a reference gain from a short deck of its own, and
+       which the redrawn integ1 takes under 0.1 fF by moving the Ci1 rows
+       4.035 µm from the Cs1 row; the
        model's settling starts when the reference path turns on; the model
        bench prints each noise term's share.
      - ``model`` bench (``model.params``, the share table); tests

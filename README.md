@@ -82,17 +82,6 @@ model, 20 samples a corner with integ1 extracted; the curves come from
 `make model-sweep` on the worst sample of the run of 2026-12-23 (fast, seed 10),
 which is the worst sample of this run too. CI runs every sample at every corner.
 
-The tracking figure at fast, its gap to the model and the coefficient error at
-slow carry a fault that is not mended yet: a comparator's new decision reaches
-the DAC gating while the reference switches are still on, so the references
-swap under floating top plates (R16 in the design review). The tracking
-bench prints the lowest top plate: −0.259 / −0.276 / −0.243 V in the
-clean-clone `.ci/run` of eea986e. With both
-comparators clocked by p1, the tracking error at fast read 0.0011 % FS, the gap
-0.0000 % FS and the coefficient error at slow 0.130 %, but its tracking run at
-slow stops in ngspice at 33.92 µs in each of three runs, so the change is not
-in the macro; the design notes give the runs.
-
 ### Model
 
 `model/elvos_model.sv` is a real-number model of the cascade in
@@ -220,7 +209,9 @@ counts the passed and failed tests. Other targets are `make settle` (the
 settling deck at every corner), `make crossings` (the short benches at the
 crossings, figures in `build/signoff/crossings/spec/table.md`), `make
 layout-png` (the picture of the layout in `doc/`), `make track-doubled`
-(tracking with the reference impedance doubled), `make model` (the real-number
+(tracking with the reference impedance doubled), `make track-levels` (the
+tracking run at typical at nine DC levels from −0.8 to 0.8 FS, figures in
+`build/signoff/track_levels/spec/table.md`), `make model` (the real-number
 model in Icarus), `make model-sweep` (the model's SNDR against input level at
 the worst sample of the last sign-off run, outside CI), `make plots` (the
 datasheet's curves from the last sign-off run and the sweep) and `make signoff`.
@@ -334,10 +325,12 @@ samples ran 8 at a time on the 8 cores.
 The offset search runs as one transient for each header, changing the code
 between windows of two cycles after one cycle of settling, and starts from the code that the nominal step
 of 0.4 mV predicts, so a typical search takes two to four windows where the
-successive approximation took seven. The tracking run averages 100 cycles
-instead of 128, the least that the coefficient fit accepts. The tracking,
-offset and whole-run budgets are still missed, a model sample has not been
-timed alone, and the pending list says so.
+successive approximation took seven. The tracking run averages the
+specification's 128 cycles after 16, and since the configuration keeps
+ngspice's own trtol for decks with XSPICE devices (see the design notes) it
+takes about twice the CPU of the run timed above. The tracking, offset and
+whole-run budgets are still missed, a model sample has not been timed alone,
+and the pending list says so.
 
 ## Documents
 
