@@ -192,6 +192,27 @@ proc tail_devices {elements amplifier} {
     return $found
 }
 
+# Element names of an amplifier's MOS devices in a flat cell: each device with
+# its drain, gate or source on one of the amplifier's own nets, which carry the
+# amplifier's instance name as a prefix in a flattened schematic and as a label
+# in an extraction, where the device names themselves are only numbers.
+proc amplifier_devices {elements amplifier} {
+    set found {}
+    foreach device [netlist_mos $elements] {
+        lassign $device index type drain gate source bulk
+        foreach net [list $drain $gate $source] {
+            if {[string match -nocase ${amplifier}_* $net]} {
+                lappend found [lindex $elements $index 0]
+                break
+            }
+        }
+    }
+    if {[llength $found] == 0} {
+        error "cannot find a device of $amplifier"
+    }
+    return $found
+}
+
 # Sum the drain currents that ngspice printed as "@n.PATH[ids] = value" for
 # the given devices of an instance.
 proc tail_current {text instance devices} {
@@ -329,10 +350,10 @@ proc summing_current_variance {current period sum_f sampling_f} {
 # Read the table that wrdata wrote of every vector of a noise sweep, with each
 # device's output density, and return the frequencies and, at each, the part
 # of the output power that comes from devices whose vector name holds one of
-# the patterns. A device's total is the vector whose name no other vector
-# extends; the generators inside it extend its name with '_' or a space.
-# Names may hold spaces, so the header is split before each vector name. The
-# totals must add up to onoise_spectrum within 1 %.
+# the patterns, each of which must name a device. A device's total is the
+# vector whose name no other vector extends; the generators inside it extend
+# its name with '_' or a space. Names may hold spaces, so the header is split
+# before each vector name. The totals must add up to onoise_spectrum within 1 %.
 proc noise_device_fractions {path patterns} {
     if {![file readable $path]} {
         error "no noise table at $path"
@@ -357,6 +378,7 @@ proc noise_device_fractions {path patterns} {
     }
     set totals {}
     set group {}
+    set used [dict create]
     set index 0
     foreach name $names {
         if {[string match onoise_* $name] && $name ne "onoise_spectrum"} {
@@ -369,18 +391,24 @@ proc noise_device_fractions {path patterns} {
             }
             if {!$part} {
                 lappend totals $index
+                set matched 0
                 foreach pattern $patterns {
                     if {[string first $pattern $name] >= 0} {
-                        lappend group $index
-                        break
+                        dict set used $pattern 1
+                        set matched 1
                     }
+                }
+                if {$matched} {
+                    lappend group $index
                 }
             }
         }
         incr index
     }
-    if {[llength $group] == 0} {
-        error "$path holds no device that matches $patterns"
+    foreach pattern $patterns {
+        if {![dict exists $used $pattern]} {
+            error "$path holds no device that matches $pattern"
+        }
     }
     set frequencies {}
     set fractions {}
@@ -622,7 +650,8 @@ set block_swing(2) 0.32
 
 # Write the probed integrators and the deck that holds both in phase 2: the
 # operating point with every capacitor and tail device, loop gain, noise and
-# gain at the swing. Return the deck, the capacitor groups and the tail devices.
+# gain at the swing. Return the deck, the capacitor groups, the tail devices and
+# the amplifiers' devices.
 proc network_deck {header netlist folder root} {
     set library [netlist_parse [read_text $netlist]]
     set library [netlist_merge $library [netlist_parse [read_text [file join $root spice integ2.spice]]]]
@@ -633,11 +662,13 @@ proc network_deck {header netlist folder root} {
     set replacements {}
     set found {}
     set tails {}
+    set amplifiers {}
     foreach stage {1 2} refresh {300e-15 100e-15} {
         set integ integ$stage
         set flat [netlist_flatten $library $integ]
         dict set found $integ [capacitor_groups $flat $groups($integ)]
         dict set tails $integ [tail_devices $flat xota]
+        dict set amplifiers $integ [amplifier_devices $flat xota]
         set flat [netlist_break_outputs $flat xota]
         set flat [netlist_sense_inputs $flat xota sump sump_g]
 
@@ -885,7 +916,7 @@ rusage cputime
 .endc
 .end
 }]
-    return [list $deck $found $tails]
+    return [list $deck $found $tails $amplifiers]
 }
 
 # Write the deck that runs the clock generator into the first integrator for
@@ -1306,7 +1337,7 @@ proc block_parameters {header netlist folder root temperature supply} {
     global block_swing
 
     # integrators held in phase 2
-    lassign [network_deck $header $netlist $folder $root] deck groups tails
+    lassign [network_deck $header $netlist $folder $root] deck groups tails amplifiers
     lassign [run_deck $deck] network steps log
     set cpu_network [print_cpu network $steps]
     set capacitors [capacitor_values $log]
@@ -1386,7 +1417,11 @@ proc block_parameters {header netlist folder root temperature supply} {
         # The amplifier and its bias take their part of the white variance, and
         # the switches and the rest of the held network the remainder.
         set devices [file join $folder model_noise${stage}_devices.txt]
-        lassign [noise_device_fractions $devices [list .xinteg$stage.xota_ .xbias.]] device_frequencies fractions
+        set patterns [list .xbias.]
+        foreach element [dict get $amplifiers integ$stage] {
+            lappend patterns [string tolower .xinteg$stage.$element.]
+        }
+        lassign [noise_device_fractions $devices $patterns] device_frequencies fractions
         file delete $devices
         if {$device_frequencies ne $frequencies} {
             error "the device table of stage $stage holds other frequencies than its noise table"

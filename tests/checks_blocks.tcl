@@ -190,6 +190,19 @@ proc check_tail {fields folder} {
     return [list [llength $devices] [tail_current [dict get $fields printed] xdut $devices]]
 }
 
+# The amplifier's devices found in a case's netlist, as their positions in
+# the flattened cell.
+proc check_amplifier {fields folder} {
+    set library [netlist_parse [read_text [file join $folder [dict get $fields file]]]]
+    set elements [netlist_flatten $library [dict get $fields cell]]
+    set amplifier xota
+    if {[dict exists $fields amplifier]} {
+        set amplifier [dict get $fields amplifier]
+    }
+    set names [lmap tokens $elements {lindex $tokens 0}]
+    return [lmap name [amplifier_devices $elements $amplifier] {lsearch -exact $names $name}]
+}
+
 # Comparator offset from a threshold bracket and the bisection's range.
 proc check_comparator {fields folder} {
     return [comparator_offset [dict get $fields low] [dict get $fields high] [dict get $fields range]]
