@@ -411,6 +411,66 @@ into VREFP and 5 µA out of VREFN. Your
 reference must deliver this current within the source impedance given under
 Operating conditions.
 
+Noise
+-----
+
+The in-band noise at −6 dBFS, split by source, comes from the model bench for
+seed 1 at typical with the first integrator extracted (``signoff sim`` of the
+model bench, ``--corner tt --samples 2``, 2026-12-24, at 1af2b00). Each
+source's term is the model's in-band noise with that source alone on, less the
+run with every source off; quantization is the run with every source off and
+an ideal first stage, and the leak of stage 1 is what the sample's own
+coefficients add to it. Every noise figure of a clocked circuit here is an
+estimate from ``.noise`` of each integrator held in phase 2, because ngspice
+has no periodic noise analysis. Sources interact through the quantizer and each
+term carries the record's spread of a few 1e-11 V², so a small term can read
+negative, and the terms add up to 75 % of the whole run's noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Source, in-band at −6 dBFS
+     - V² at the input
+     - Share of the sum
+   * - kT/C of stage 1 (estimate)
+     - 1.29e-11
+     - 3.0 %
+   * - kT/C of stage 2 (estimate)
+     - −1.11e-11
+     - −2.6 %
+   * - ota1 white noise (estimate)
+     - 4.11e-11
+     - 9.4 %
+   * - ota1 flicker noise (estimate)
+     - 2.47e-10
+     - 56.5 %
+   * - ota2 white noise (estimate)
+     - 8.44e-12
+     - 1.9 %
+   * - ota2 flicker noise (estimate)
+     - 3.01e-12
+     - 0.7 %
+   * - Summing-node current (estimate)
+     - −2.58e-11
+     - −5.9 %
+   * - Quantization
+     - 1.12e-10
+     - 25.6 %
+   * - Leak of stage 1
+     - 4.94e-11
+     - 11.3 %
+   * - Sum
+     - 4.36e-10
+     -
+   * - Whole run, SNDR 81.40 dB
+     - 5.81e-10
+     -
+
+ota1's flicker noise is the largest term: 2.47e-10 V² in band, ten times the
+2.5e-11 V² that the architecture's noise budget allows it. It holds the
+model's SNDR near 81 to 83 dB against the 84 dB stretch goal.
+
 Offset trim
 -----------
 

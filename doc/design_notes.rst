@@ -894,3 +894,26 @@ With 2 ns as its step limit the ``phases`` deck stopped at 134 ns at slow on
 this extraction, with the timestep too small while the first comparator
 resolved on the rising supply. Its limit is now 1 ns, and a corner takes 210 to
 224 s.
+
+Noise split on the extracted integ1
+-----------------------------------
+
+``signoff sim`` of the model bench at typical with integ1 extracted printed
+"ota1 and bias 0.00 % of the white variance" for stage 1, where the schematic
+gave most of it to ota1, and the share table then showed kT/C of stage 1 at
+1.30e-10 V² and ota1's white noise below zero.
+
+Cause: the split found the amplifier's devices by the instance path
+``.xinteg1.xota_`` in the names of ngspice's noise vectors. An extraction is
+flat and Magic numbers its devices (``x0`` to ``x635``), so only the bias cell
+matched, and a group that is not empty passed the check.
+
+Fix: the amplifier's devices are those with a drain, gate or source on one of
+its own nets, which a flattened schematic names with the instance's prefix and
+the layout labels the same way (``xota_tail``, ``xota_foldp`` and the rest);
+each of ota1's 33 devices of the schematic touches such a net. Every pattern
+of the split must now name a device, so a device that the noise table lacks
+fails the bench. The same sample then read 89.49 % for ota1 and its bias, and
+the share table kT/C of stage 1 at 1.29e-11 V² and ota1's white noise at
+4.11e-11 V². Tests ``blocks_amplifier_*`` and
+``blocks_noise_devices_unmatched`` hold the rule.

@@ -120,34 +120,42 @@ The noise of each source comes from runs of the model over the same record
 with that source alone on, less the run with every source off. Quantization is
 the run with every source off and the sample's stage 1 made ideal (a = 0.25,
 ca = d = c·a, no gain, settling or transfer error), and leak is what the
-sample's own parameters add to it. A source alone also whitens the
-quantization error a little, so the terms add up to slightly more than the
-whole run's noise, and a term below the record's spread of a few 1e-11 V² can
-read negative. Seed 1 at typical on the schematic (`signoff sim
-signoff/elvos.toml model --corner tt --samples 2 --schematic`, 2026-12-24)
-printed:
+sample's own parameters add to it. Sources interact through the quantizer,
+whose error changes with the noise that is on, and each term carries the
+record's spread of a few 1e-11 V², so a small term can read negative and the
+terms need not add up to the whole run's noise. Seed 1 at typical with integ1
+extracted (`signoff sim signoff/elvos.toml model --corner tt --samples 2`,
+2026-12-24, at 1af2b00) printed:
 
 | Source, in-band at −6 dBFS | V² at the input | Share of the sum |
 |---|---|---|
-| kT/C of stage 1 (estimate from .noise) | 5.64e-11 | 9.9 % |
-| kT/C of stage 2 (estimate from .noise) | −1.20e-11 | −2.1 % |
-| ota1 white (estimate from .noise) | 1.37e-10 | 24.2 % |
-| ota1 flicker (estimate from .noise) | 2.79e-10 | 49.2 % |
-| ota2 white (estimate from .noise) | −1.14e-11 | −2.0 % |
-| ota2 flicker (estimate from .noise) | 2.76e-12 | 0.5 % |
-| Summing-node current (estimate from .noise) | −9.62e-12 | −1.7 % |
-| Quantization | 1.12e-10 | 19.7 % |
-| Leak of stage 1 | 1.34e-11 | 2.4 % |
-| Sum | 5.68e-10 | |
-| Whole run, 81.50 dB | 5.69e-10 | |
+| kT/C of stage 1 (estimate from .noise) | 1.29e-11 | 3.0 % |
+| kT/C of stage 2 (estimate from .noise) | −1.11e-11 | −2.6 % |
+| ota1 white (estimate from .noise) | 4.11e-11 | 9.4 % |
+| ota1 flicker (estimate from .noise) | 2.47e-10 | 56.5 % |
+| ota2 white (estimate from .noise) | 8.44e-12 | 1.9 % |
+| ota2 flicker (estimate from .noise) | 3.01e-12 | 0.7 % |
+| Summing-node current (estimate from .noise) | −2.58e-11 | −5.9 % |
+| Quantization | 1.12e-10 | 25.6 % |
+| Leak of stage 1 | 4.94e-11 | 11.3 % |
+| Sum | 4.36e-10 | |
+| Whole run, 81.40 dB | 5.81e-10 | |
 
-ota1's flicker noise takes half of the band, which is why the model stays near
-82 dB where the architecture's budget gives 84.1 dB.
+The terms add up to 75 % of the whole run here. ota1's flicker noise takes more
+than half of the sum, ten times the 2.5e-11 V² that the architecture's noise
+budget allows it, which is why the model stays near 81 to 83 dB where that
+budget gives 84.1 dB. The same run before 1af2b00 counted ota1's
+white noise as the switches' (kT/C of stage 1 at 1.30e-10 V², ota1 white below
+zero), because the devices of the extracted integ1 carry only numbers; the split
+now finds ota1's devices by its labelled nets.
 
 The charge-transfer row above is not a nonlinearity. On the layout drawn before
-8e8b7ba each bottom plate of Cs1 has 1.11 fF of wiring to its summing node, so
-U1 moves with the next input as well, which a line read as 1051 ppm; with that
-term the residue is 8 µV of U1, as on the schematic (see the design notes).
+9f9a36b each bottom plate of Cs1 had 1.11 fF of wiring to its summing node, so
+U1 moved with the next input as well, which a line read as 1051 ppm; with that
+term the residue is 8 µV of U1, as on the schematic (see the design notes). The
+layout of 9f9a36b moves the Ci1 rows 4.035 µm from the Cs1 row, which leaves
+0.0999 fF, and the model still carries the term with the coupling that the
+transfer deck reads.
 
 With ideal parameters the model reads 89.0 dB at −6 dBFS, against 88.2 dB from
 the textbook in-band noise of second-order shaping of a single-bit quantizer at
