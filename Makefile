@@ -49,8 +49,10 @@ track-doubled: build
 # tracking at nine DC levels across the range at typical, outside CI;
 # build/signoff/track_levels/spec/table.md has the figures
 LEVELS := -0.8,-0.6,-0.4,-0.2,0,0.2,0.4,0.501187,0.8
+# runs at once; each tracking run is one ngspice thread
+LEVEL_JOBS ?= 5
 track-levels: build layout
-	signoff sim $(CONFIG) track --corner tt --at level=$(LEVELS) -j 5 --out build/signoff/track_levels
+	signoff sim $(CONFIG) track --corner tt --at level=$(LEVELS) -j $(LEVEL_JOBS) --out build/signoff/track_levels
 
 # first integrator layout, with EXTBlock added over the rppd bars after Magic
 layout:

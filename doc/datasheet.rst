@@ -609,49 +609,25 @@ the reasons given there.
    * - Row
      - Best figure
      - Reason
-   * - Decision race in the DAC (a fault, not a row)
-     - tracking 0.156 % FS at fast, 0.157 % FS from the model
-     - A new decision reaches the DAC gating while the reference switches are
-       still on, so the references swap under floating top plates (−0.24 V at
-       fast) and charge leaves the summing nodes. Both comparators clocked by
-       p1 removed it in a trial (0.0011 % FS at fast, coefficient error at
-       slow 0.130 %), but its tracking run at slow stops in ngspice at the
-       same point in each of three runs, so the macro does not have it yet. The model does not carry the race, so its
-       SNDR at fast is not yet backed by the transistors.
    * - Input offset after trim
-     - 0.322 mV, the worst counted sample (seed 11, slow)
-     - Seed 17 at fast stops once with "timestep too small" at the CLK edge at
-       878.9 ns. The bench restarts it from reset with a smaller largest step,
-       and it then reads 0.068 mV, but the sample still counts as failed. The
-       other 59 samples stay within 0.5 mV (clean-clone ``.ci/run`` of
-       999928c). Loading the comparator's outputs ended the same stop of seed 2
-       at every corner; the cause of seed 17's is not found. The offset at fast
-       took three attempts (0.730 mV, 0.597 mV, 0.498 mV).
-   * - First-stage coefficient error
-     - 0.217 % at slow, against 0.2 %
-     - ota1's boost input was narrowed from 4 µm to 3 µm to hold the offset at
-       fast, and the error at slow rose from 0.163 %. The cancellation ratio
-       that this row serves reads \|k − 1\| = 0.115 % at slow, against 0.5 %.
+     - @OFFSET@
+     - @OFFSETREASON@
    * - Stretch SNDR of the model
-     - 80.16 dB at fast, seed 10, against 84 dB
-     - The in-band noise is mostly the OTAs' wideband noise sampled at the
-       end of phase 2, estimated from ``.noise`` of the held phase (about
-       1.3e-8 V² a cycle at the first stage's input at typical), next to kT/C
-       of the sampling capacitors. The stretch row gates nothing.
-   * - Charge-transfer nonlinearity in the model
-     - not simulated
-     - The model takes no transfer nonlinearity, because the linearity
-       transient of the first integrator costs about 3.5 min of CPU at
-       typical against the model sample's minute. The linearity bench reads
-       about 1000 ppm of FS from a line; its steps agree within 1 µV at
-       reltol 1e-4, 1e-5 and 1e-6, so the residue is the circuit's, and its
-       cause is not found. The comparators' offsets are in the model.
+     - @STRETCH@
+     - The in-band noise is led by ota1's flicker noise (see Noise), ten
+       times its share of the architecture's budget. The stretch row gates
+       nothing.
+   * - Offset from the output against the offset bench's
+     - no comparison yet
+     - ``make tester-offset`` compares the two at two seeds at typical; its
+       whole-modulator records stopped with "timestep too small" before their
+       end in its only run, at 84d1d09.
    * - CPU time
-     - tracking run at slow 25.6 min, offset sample at slow about 150 s,
-       model sample at slow 42 to 66 s
-     - The budgets are 10 min, 1 min and 1 min. The tracking run and two
-       offset samples were run alone on the bench, with other work on the
-       machine; the model samples ran 8 at a time on the 8 cores.
+     - tracking run at slow about twice 25.6 min, offset sample at slow about
+       150 s, model sample at slow 114 s to 126 s on the schematic
+     - The budgets are 10 min, 1 min and 1 min. The tracking run keeps
+       ngspice's own truncation tolerance for decks with XSPICE devices,
+       without which it stopped at some DC levels.
 
 The noise figures of the model are estimates. The sampling noise is kT/C of
 each stage's sampling capacitor at the corner's temperature, and the OTAs'
