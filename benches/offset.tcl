@@ -22,13 +22,16 @@ fconfigure stdout -buffering line
 # Every measurement on one header runs in one transient, window after window from
 # a single reset. Windows are an even number of cycles because the DAC alternates.
 # Two cycles repeat within 0.005 mV, ten times finer than the trim needs.
-# One cycle of settling after reset: on seeds 1 and 2 at slow, against two
-# cycles, the first window read up to 0.014 mV higher, every later window
-# agreed within 0.008 mV and the trimmed offset within 0.0012 mV, and a
-# session took 12 to 15 % fewer time points.
+# Four cycles of settling after reset. With the reference gating of the
+# integrator redrawn, one cycle left the first window of seeds 5 and 13 at
+# typical 0.076 and 0.060 mV above its value after four cycles, so the code-0
+# window read after the trim step's code-8 window differed from the first by
+# 0.098 and 0.082 mV and failed the 0.05 mV repeat check; two cycles still
+# left seed 5 0.044 mV high. With four cycles the two repeat within 0.012 and
+# 0.027 mV. The slow part of the settling after reset was not traced further.
 set coefficient 0.25
 set period 390.625e-9
-set settle_cycles 1
+set settle_cycles 4
 set window_cycles 2
 set most_windows 12
 set step_limits_mv {0.3 0.5}

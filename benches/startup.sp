@@ -76,6 +76,13 @@ cy2 y2 0 10f
 save v(u1p) v(u1n) v(u2p) v(u2n)
 tran $&period $&tend 0 4n
 
+* A run that stops short prints no figure, so that the bench fails.
+let reached = time[length(time)-1]
+if reached lt 0.999*tend
+  echo "startup: the run stopped at $&reached s of $&tend s"
+  quit 1
+end
+
 * common modes in phase 1 of every cycle
 linearize v(u1p) v(u1n) v(u2p) v(u2n)
 let cm1 = (v(u1p) + v(u1n))/2

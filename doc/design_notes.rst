@@ -917,3 +917,24 @@ fails the bench. The same sample then read 89.49 % for ota1 and its bias, and
 the share table kT/C of stage 1 at 1.29e-11 V² and ota1's white noise at
 4.11e-11 V². Tests ``blocks_amplifier_*`` and
 ``blocks_noise_devices_unmatched`` hold the rule.
+
+Offset windows read before the settling after reset
+---------------------------------------------------
+
+In the clean-clone ``.ci/run`` of 1af2b00 the offset bench failed seeds 5 and
+13 at typical: the code-0 window read after the trim step's code-8 window
+differed from the first code-0 window by 0.098 and 0.082 mV, against the
+bench's repeat limit of 0.05 mV, so neither sample reached a code and their
+slow and fast samples failed with them.
+
+Cause: the first window followed only one cycle of settling after reset. Run
+by hand on the same headers (the bench alone, seed 5 at typical), the first
+window read −0.1588 mV after one cycle, −0.1906 mV after two and −0.2350 mV
+after four, while the later code-0 window stayed near −0.257 mV; seed 13 read
+−0.0474 mV after one cycle and −0.1070 mV after four. Part of the integrator
+settles over several cycles after reset, more slowly than when one cycle was
+chosen on seeds 1 and 2 at slow (0.014 mV); the part of the circuit that sets
+it was not traced.
+
+Fix: the bench settles four cycles after reset before its first window. The
+same two headers then repeat within 0.012 and 0.027 mV.

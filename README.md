@@ -331,7 +331,7 @@ samples ran 8 at a time on the 8 cores.
 | The whole `.ci/run` on a clean clone | 59.0 min wall on 8 cores (367 min of user CPU), commit eea986e on 2026-12-24, with two other ngspice runs on the machine for its first 20 minutes; 49.0 min (320 min of user CPU) for b697f0e on 2026-12-23 | 30 min |
 
 The offset search runs as one transient for each header, changing the code
-between windows of two cycles after one cycle of settling, and starts from the code that the nominal step
+between windows of two cycles after four cycles of settling from reset, and starts from the code that the nominal step
 of 0.4 mV predicts, so a typical search takes two to four windows where the
 successive approximation took seven. The tracking run averages the
 specification's 128 cycles after 16, and since the configuration keeps
