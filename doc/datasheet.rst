@@ -359,7 +359,9 @@ The shortest bench of each block was also run at the crossings of the ranges
 that the corners do not cover (ss at 70 °C and 1.14 V, ff at 0 °C and 1.26 V,
 ff at 70 °C and 1.14 V, and each process with the other passives), with the
 first integrator extracted (``make crossings``, 2026-12-23). Every figure that
-run gave meets its row. Note that at 70 °C and 1.14 V both OTAs keep only 54 dB
+run gave meets its row. That run predates the reference gating, the hold of
+the reference gates and the comparators' clock of 2026-12-24, and the
+crossings have not been run on the present circuit. Note that at 70 °C and 1.14 V both OTAs keep only 54 dB
 to 58 dB of gain at their largest swing. That is above the 52 dB that the 78 dB
 SNDR row needs from the first stage and below the 66 dB that the stretch goal
 assumes.

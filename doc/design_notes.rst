@@ -938,3 +938,26 @@ it was not traced.
 
 Fix: the bench settles four cycles after reset before its first window. The
 same two headers then repeat within 0.012 and 0.027 mV.
+
+Start-up at fast on the extraction (open)
+-----------------------------------------
+
+In the clean-clone ``.ci/run`` of 1af2b00 the start-up deck at fast with
+integ1 extracted stopped with "timestep too small" at 2.83479 µs, "trouble with
+node vdd_bench", 0.26 of a period into cycle 8, where phase 2 begins. The deck
+then computed its figures from the cut record and printed 26 cycles with
+output common modes of 0.155 V, which the row read as a miss rather than as a
+run that failed.
+
+What was found: the same deck run by hand to 2.8347 µs with every node saved
+shows only the clock generator's ordinary edges at its last points (its delay
+node falling at 0.5 V/ns), so the node or event that fails was not found. The
+same deck with the schematic integ1 runs through at fast and settles in
+4 cycles (``signoff sim signoff/elvos.toml startup --corner fast
+--schematic``, 2026-12-24), and the extracted deck run by hand with a largest
+step of 2 ns in place of 4 ns runs through and reads 9 cycles, with output
+common modes of 0.635 V. The stop therefore depends on the sequence of steps;
+the deck keeps its 4 ns until the stop is traced.
+
+Fix so far: the deck checks that its run reached its end and otherwise prints
+no figure and exits with an error. The stop itself is on the pending list.

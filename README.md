@@ -170,8 +170,11 @@ the curve in `doc/model_sndr_level.png`: 80.15 dB at −6 dBFS, 85.00 dB at
 
 `make crossings` runs the shortest bench of each block, with integ1 extracted,
 at the crossings of the specification's ranges that CI does not run. The table
-holds that run of 2026-12-23, after the last circuit change, with three benches
-run again as said below.
+holds that run of 2026-12-23, with three benches run again as said below. It
+predates the reference gating, the hold of the reference gates and the
+comparators' clock of 2026-12-24, and the crossings have not been run on the
+circuit since (a run started on 2026-12-24 was stopped to free the cores for
+CI); the pending list holds this.
 
 | Crossing | Settling | Lowest summing node | Coefficient error | PM integ1 / CMFB | PM integ2 / CMFB | ota1 / ota2 gain at swing | Start-up |
 |---|---|---|---|---|---|---|---|
