@@ -11,7 +11,12 @@ foreach library {ngspice ngspice_pipe sinc2 trim_search offset} {
 # 40 pA at every node. A session that stops with "timestep too small" at a clock
 # edge is restarted from reset with a smaller largest time step, which changes
 # only the sequence of steps; one that stops with every step fails the sample.
-set session_max_steps {20n 13n 7n}
+# Each restart also halves the step of the transient that finds the operating
+# point: seed 17 at typical failed that search ("Transient op failed", trouble
+# with node vdd_bench) with a step of 100 ns and with every largest step, and
+# found it with 50 ns and 25 ns, where U1 at the first read came within 1 uV of
+# each other. Each item is the largest step and the search's step.
+set session_steps {{20n 100n} {13n 50n} {7n 25n}}
 
 set header [bench_env SIGNOFF_HEADER]
 set netlist [bench_env SIGNOFF_NETLIST]
@@ -158,7 +163,7 @@ proc read_time {window} {
 }
 
 # Start a session on a header: release reset, let integ1 settle and read U1.
-proc session_start {name header max_step} {
+proc session_start {name header max_step op_step} {
     global most_windows session
     array unset session $name,*
     set session($name,supply) [header_supply $header]
@@ -174,7 +179,7 @@ proc session_start {name header max_step} {
     # zero over 2 us as at power-up. Source stepping can settle on a state with U1
     # at the rail, from which the CMFB needs many cycles to recover, and with the
     # supplies stepped the first time point failed for one sample of 20 at typical.
-    pipe_command $channel [list "save v(u1p) v(u1n)" "optran 0 0 0 100n 10u 2u"]
+    pipe_command $channel [list "save v(u1p) v(u1n)" "optran 0 0 0 $op_step 10u 2u"]
 
     # first read after settling
     set time [read_time 0]
@@ -235,15 +240,16 @@ proc session_usage {name} {
 
 # Run a script on a fresh session of a header and close it.
 # A session that stops with "timestep too small" is restarted from reset with the
-# next smaller largest step, and the script runs again from its start.
+# next smaller steps, and the script runs again from its start.
 proc with_session {name header script} {
-    global session_max_steps
-    foreach max_step $session_max_steps {
-        if {$max_step ne [lindex $session_max_steps 0]} {
-            puts "  $name: timestep too small, restart from reset with largest step $max_step"
+    global session_steps
+    foreach steps $session_steps {
+        lassign $steps max_step op_step
+        if {$steps ne [lindex $session_steps 0]} {
+            puts "  $name: timestep too small, restart from reset with largest step $max_step and operating-point step $op_step"
         }
         set status [catch {
-            session_start $name $header $max_step
+            session_start $name $header $max_step $op_step
             uplevel 1 $script
             session_usage $name
         } result options]

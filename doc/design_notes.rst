@@ -665,6 +665,23 @@ Fix: the operating-point transient ramps the supplies from zero over 2 µs, as
 the macro powers up. All 20 samples' typical decks then found their operating
 point, where seed 11 failed with the supplies stepped.
 
+In the clean-clone ``.ci/run`` of 1af2b00 the typical search of seed 17 failed
+the same way with the ramp: "Transient op failed, timestep too small", then
+"initial timepoint: trouble with node vdd_bench", in all three restarts, so
+seed 17 had no code and its slow and fast samples no figure. The deck alone
+(``ngspice -b`` on the session's deck with the sample's header, 5.6 s) fails
+with a search step of 100 ns and 200 ns and finds the operating point with
+50 ns or 25 ns, or with the ramp over 3 µs; every node is NaN at the failure.
+ngspice keeps no vectors of the operating-point transient, so the node where
+its Newton iteration diverges could not be named; the failure lies in the
+search for the start, before the measured transient begins. With 50 ns and
+25 ns the differential U1 at the first read, 1.758 µs, agreed within 1 µV
+(−3.8143 and −3.8147 mV); a ramp over 1 µs landed instead on a state with U1
+at −0.25 V, which four cycles after reset had not left, so the ramp is kept.
+
+Fix: each restart of a session halves the search's step as well as the
+largest step (100, 50 and 25 ns with 20, 13 and 7 ns).
+
 Comparator offsets in the model
 -------------------------------
 
