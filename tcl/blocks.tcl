@@ -732,9 +732,10 @@ meas ac load@S@_f find load@S@ at=1e6
 echo "result load@S@_f $&load@S@_f"}]
     }
 
-    # Each output moves by -20 times its offset source, from where the
-    # amplifier's offset put it. One correction follows if the first
-    # operating point misses the swing by more than 1 mV.
+    # Each output moves by about -20 times its offset source, from where the
+    # amplifier's offset put it. Up to three corrections follow while an
+    # operating point misses the swing by more than 1 mV, because at fast
+    # seed 7 one correction left stage 1 at 0.2978 V for 0.30 V.
     set swings {}
     foreach {name sign} {pos 1 neg -1} {
         set lines {}
@@ -746,7 +747,7 @@ set drive@S@ = "$&drive@S@"
 alter v.xinteg@S@.vdc_offp dc=$drive@S@
 alter v.xinteg@S@.vdc_offn dc=$drive@S@}]
         }
-        append lines "\nop"
+        append lines "\nop\nrepeat 3"
         foreach stage {1 2} output {u1 u2} {
             set target [expr {$sign * $::block_swing($stage)}]
             append lines [string map [list @S@ $stage @U@ $output @T@ $target] {
@@ -761,8 +762,10 @@ if abs(reached@S@ - (@T@)) > 1e-3
 end}]
         }
         append lines {
-if $missed1 + $missed2 > 0
-  op
+if $missed1 + $missed2 eq 0
+  break
+end
+op
 end}
         foreach stage {1 2} output {u1 u2} {
             append lines [string map [list @S@ $stage @U@ $output @NAME@ $name] {
