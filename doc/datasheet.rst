@@ -209,151 +209,175 @@ writes to its report.
      - Typical / slow / fast
      - Source
      - Run
-   * - Tracking of a −6 dBFS DC input, sinc² mean of Y over 100 cycles
+   * - Tracking of a −6 dBFS DC input, sinc² mean of Y over 128 cycles after 16
      - ≤ 1 % FS at typical
-     - 0.0011 % FS
+     - 0.0255 % FS
      - extracted
-     - ``track``, signoff sim, 2026-12-23
+     - ``track``, clean-clone ``.ci/run`` of 29cfbe8, 2026-12-25
    * - Tracking at every corner
      - ≤ 1.5 % FS
-     - 0.0011 / 0.077 / 0.156 % FS
+     - 0.0255 / 0.0226 / 0.0255 % FS
      - extracted
-     - ``track``, signoff sim, 2026-12-23
+     - ``track``, as above
    * - Cancellation ratio, \|k − 1\| with k = c·a/d (project row)
      - ≤ 0.5 %
-     - 0.113 / 0.115 / 0.203 %
+     - 0.092 / 0.109 / 0.093 %
      - extracted
-     - ``track``, signoff sim, 2026-12-23
+     - ``track``, as above
    * - Stage coefficients a, c, ca, d (design 0.25, 0.8, 0.2, 0.2)
      - reported
-     - 0.2498, 0.7993, 0.1999, 0.1999 at typical
+     - 0.24984, 0.79936, 0.19987, 0.19989 at typical
      - extracted
-     - ``track``, signoff sim, 2026-12-23
+     - ``track``, as above
+   * - Lowest top plate of either integrator while converting (project row)
+     - ≥ −0.1 V
+     - 0.169 / 0.152 / 0.172 V
+     - extracted
+     - ``track``, as above
    * - Power, all four pins
      - ≤ 360 µW at typical
-     - 296.3 / 281.8 / 310.6 µW
+     - 296.7 / 281.8 / 311.0 µW
      - extracted
-     - ``track``, signoff sim, 2026-12-23
+     - ``track``, as above
+   * - Agreement of the model's weighted DC tracking with the transistors'
+     - ≤ 0.5 % FS
+     - 0.0000 / 0.0481 / 0.0000 % FS
+     - model against extracted
+     - ``track``, as above
    * - Tracking with 20 Ω on each reference pin
      - reported
-     - 0.0011 % FS at typical, with 0.7988 V at the pins
+     - 0.0011 % FS at typical over 100 cycles, with 0.7988 V at the pins
      - extracted
-     - ``make track-doubled``, 2026-12-23
+     - ``make track-doubled``, 2026-12-23, before the reference gating
    * - Input offset after trim, worst of 20 seeds
      - ≤ 0.5 mV
-     - 0.235 / 0.322 / 0.297 mV over the 59 samples that sign-off counts
+     - 0.209 / 0.226 / 0.417 mV over all 60 samples
      - extracted
-     - ``offset``, clean-clone ``.ci/run`` of 999928c, 2026-12-24
+     - ``offset``, clean-clone ``.ci/run`` of 29cfbe8, 2026-12-25
    * - Input offset before trim, worst of 20 seeds
      - reported
-     - 2.669 / 2.752 / 2.436 mV over the same 59 samples
+     - 2.851 / 2.951 / 2.668 mV
      - extracted
-     - ``offset``, clean-clone ``.ci/run`` of 999928c, 2026-12-24
+     - ``offset``, as above
    * - Trim step over eight codes at typical
      - 0.3 mV to 0.5 mV (bench check)
-     - 0.431 mV to 0.443 mV
+     - 0.432 mV to 0.442 mV
      - extracted
-     - ``offset``, clean-clone ``.ci/run`` of 999928c, 2026-12-24
+     - ``offset``, as above
    * - Settling of the first integrator to 0.1 % on its largest step
      - ≤ 150 ns
-     - 101.8 / 136.6 / 94.9 ns
+     - 95.8 / 134.2 / 88.5 ns
      - extracted, DRC and LVS clean
-     - ``settle``, signoff sim, 2026-12-23, and the clean-clone sign-off run
-       of the integ1 configuration of that day
+     - ``settle``, clean-clone ``.ci/run`` of 29cfbe8, 2026-12-25, and the integ1 configuration in the same run
    * - Lowest summing node or top plate on that step (project row)
      - ≥ 0 V
-     - 0.138 / 0.111 / 0.159 V
+     - 0.098 / 0.086 / 0.100 V
      - extracted
-     - ``settle``, signoff sim, 2026-12-23
+     - ``settle``, as above
    * - First-stage coefficient error (project row)
      - ≤ 0.2 %
-     - 0.020 / 0.217 / 0.012 %
+     - 0.060 / 0.185 / 0.054 %
      - extracted
-     - ``settle``, signoff sim, 2026-12-23
+     - ``settle``, as above
+   * - Least gap from a reference switch turning off to p1e rising (project row)
+     - ≥ 1 ns
+     - 3.00 / 3.89 / 2.67 ns
+     - extracted
+     - ``phases``, clean-clone ``.ci/run`` of 29cfbe8, 2026-12-25
+   * - Least gap from p1 falling to a reference switch turning on (project row)
+     - ≥ 1 ns
+     - 3.49 / 4.60 / 3.01 ns
+     - extracted
+     - ``phases``, as above
+   * - Least margin from a change of Y1 or Y2 to a reference switch on (project row)
+     - ≥ 1 ns
+     - 3.74 / 5.00 / 3.19 ns
+     - extracted
+     - ``phases``, as above
+   * - Reference gates beyond the rails, most
+     - reported
+     - 15.8 / 18.5 / 17.0 mV
+     - extracted
+     - ``phases``, as above
    * - Phase margin of the first integrator, worse phase
      - ≥ 60°
-     - 88.3 / 87.1 / 84.4°
+     - 88.3 / 87.9 / 84.7°
      - extracted
-     - ``stab1``, clean-clone sign-off run of 2026-12-23, slow from signoff
-       sim with the 1 TΩ node shunt
+     - ``stab1``, clean-clone ``.ci/run`` of 29cfbe8, 2026-12-25
    * - CMFB phase margin of the first integrator
      - ≥ 45°
-     - 86.5 / 82.8 / 89.1°
+     - 86.4 / 82.6 / 89.0°
      - extracted
-     - as above
+     - ``stab1``, as above
    * - ota1 gain at balance, and at ±0.30 V output
      - reported
      - 72.4 / 69.3 / 73.2 dB, and 68.9 / 60.2 / 70.8 dB
      - extracted
-     - as above
+     - ``stab1``, as above
    * - Phase margin of the second integrator, worse phase
      - ≥ 60°
      - 81.8 / 81.9 / 79.4°
      - schematic
-     - ``stab2``, clean-clone sign-off run of 2026-12-23
+     - ``stab2``, clean-clone ``.ci/run`` of 29cfbe8, 2026-12-25
    * - CMFB phase margin of the second integrator
      - ≥ 45°
-     - 80.0 / 84.0 / 77.4°
+     - 79.9 / 84.0 / 77.4°
      - schematic
-     - ``stab2``, clean-clone sign-off run of 2026-12-23
+     - ``stab2``, as above
    * - ota2 gain at balance, and at ±0.32 V output
      - 60 dB design target, reported
      - 71.5 / 69.2 / 71.9 dB, and 67.3 / 62.0 / 69.0 dB
      - schematic
-     - ``stab2``, clean-clone sign-off run of 2026-12-23
+     - ``stab2``, as above
    * - Start-up, cycles after the supply is up
      - ≤ 16
-     - 6 / 9 / 9
+     - 6 / 7 cycles; no figure at fast, where the deck stops (see Rows not met)
      - extracted
-     - ``startup``, signoff sim, 2026-12-23
-   * - Charge transfer, deviation from a line and gain error
+     - ``startup``, clean-clone ``.ci/run`` of 29cfbe8, 2026-12-25
+   * - Stage-1 charge transfer at typical, no mismatch
      - reported
-     - 1031 / 925 / 1197 ppm of FS, and −0.036 / −0.048 / −0.035 %
+     - input gain −0.0336 % from a·FS; the jumps into phase 1 fitted within 31.8 ppm of a·FS
      - extracted
-     - ``linearity``, signoff sim, 2026-12-23
+     - transfer deck of the ``track`` bench's model block, clean-clone ``.ci/run`` of 29cfbe8, 2026-12-25
    * - SNDR at −6 dBFS in 10 kHz, worst of 20 seeds
      - ≥ 78 dB
-     - 80.34 / 80.74 / 80.16 dB
+     - 80.64 / 80.35 / 80.34 dB over the 55 samples that gave a value; five gave none (see Rows not met)
      - model
-     - ``model``, signoff sim at 84d1d09, 2026-12-24, with the comparators' offsets
+     - ``model``, clean-clone ``.ci/run`` of 29cfbe8, 2026-12-25
    * - The same SNDR, stretch goal
      - ≥ 84 dB, gates nothing
-     - 80.34 / 80.74 / 80.16 dB, missed
+     - 80.34 dB to 83.05 dB over the same 55 samples, missed
      - model
-     - ``model``, signoff sim at 84d1d09, 2026-12-24
-   * - Agreement of the model's weighted DC tracking with the transistors'
-     - ≤ 0.5 % FS
-     - 0.0000 / 0.0784 / 0.1569 % FS
-     - model against extracted
-     - ``track``, clean-clone ``.ci/run`` of b697f0e, 2026-12-23
+     - ``model``, as above
    * - Combiner bench around the model, mismatched outputs
      - 0
-     - 0 of 35898 compared
+     - 0 of 35898
      - logic simulation
-     - ``logic``, signoff sim, 2026-12-23
+     - ``logic``, clean-clone ``.ci/run`` of 29cfbe8, 2026-12-25
    * - Combiner reset test in Icarus, unknown output bits
      - 0
      - 0
      - logic simulation
-     - ``logic``, signoff sim, 2026-12-23
+     - ``logic``, as above
    * - Combiner through the stock OpenROAD flow, routing and DRC violations
      - 0
      - 0
      - standard-cell layout
-     - ``flow``, signoff sim, 2026-12-23
+     - ``flow``, clean-clone ``.ci/run`` of 29cfbe8, 2026-12-25
    * - Worst slack at the slow corner, 5 % derate
      - ≥ 0 ns
      - 0.323 ns
      - standard-cell layout
-     - ``flow``, signoff sim, 2026-12-23
+     - ``flow``, as above
    * - Worst slack at the fast corner, 5 % derate
      - ≥ 0 ns
      - 0.106 ns
      - standard-cell layout
-     - ``flow``, signoff sim, 2026-12-23
+     - ``flow``, as above
 
-Two rows with figures are not met, the input offset after trim and the
-first-stage coefficient error. Both are described under Rows not met.
+Two rows are not met: the model's SNDR, where five of the 60 samples give no
+value, and the start-up at fast, where the deck stops. Both are described
+under Rows not met, with the stretch SNDR.
 
 The shortest bench of each block was also run at the crossings of the ranges
 that the corners do not cover (ss at 70 °C and 1.14 V, ff at 0 °C and 1.26 V,
@@ -372,10 +396,8 @@ Power by pin
 The power counts the four pins that deliver power into the macro (VDD, VREFP,
 VREFN and IBIAS). It is the mean over the tracking run's averaging window while
 the macro converts a −6 dBFS DC input, with the first integrator extracted
-(``track``, clean-clone sign-off run of 2026-12-23). The tracking run prints the
-split by pin and the reference currents under the names below. The split by pin
-was added to the run after that sign-off run, and its figures come from
-``signoff sim`` of the tracking run at typical on 2026-12-23. CI prints them at
+(``track``, clean-clone ``.ci/run`` of 29cfbe8, 2026-12-25). The tracking run
+prints the split by pin and the reference currents under the names below, at
 every corner.
 
 .. list-table::
@@ -387,31 +409,30 @@ every corner.
      - Typical / slow / fast
    * - VDD
      - ``power_vdd_uw``
-     - 278.1 µW at typical
+     - 278.9 / 263.4 / 293.8 µW
    * - VREFP
      - ``power_vrefp_uw``
-     - 13.42 µW at typical
+     - 12.58 / 11.90 / 13.40 µW
    * - VREFN
      - ``power_vrefn_uw``
-     - −2.99 µW at typical
+     - −2.52 / −2.38 / −2.69 µW
    * - IBIAS
      - ``power_ibias_uw``
-     - 7.76 µW at typical
+     - 7.76 / 8.96 / 6.46 µW
    * - Total
      - ``power_uw``
-     - 296.3 / 281.8 / 310.6 µW
+     - 296.7 / 281.8 / 311.0 µW
    * - Current into VREFP
      - ``iref_p_ua``
-     - 13.42 / 13.12 / 14.15 µA
+     - 12.58 / 11.90 / 13.40 µA
    * - Current into VREFN
      - ``iref_n_ua``
-     - −14.96 / −14.49 / −15.33 µA
+     - −12.60 / −11.91 / −13.43 µA
 
 The reference current is mostly the ladder's, which draws 10 µA by design
-(0.8 V across eight 10 kΩ steps), and the rest is the DAC charge, about 3.4 µA
-into VREFP and 5 µA out of VREFN. Your
-reference must deliver this current within the source impedance given under
-Operating conditions.
+(0.8 V across eight 10 kΩ steps), and the rest is the DAC charge, about
+2.6 µA through each reference pin at typical. Your reference must deliver this
+current within the source impedance given under Operating conditions.
 
 Noise
 -----
@@ -471,7 +492,7 @@ negative, and the terms add up to 75 % of the whole run's noise.
 
 ota1's flicker noise is the largest term: 2.47e-10 V² in band, ten times the
 2.5e-11 V² that the architecture's noise budget allows it. It holds the
-model's SNDR near 81 to 83 dB against the 84 dB stretch goal.
+model's SNDR near 80 to 83 dB against the 84 dB stretch goal.
 
 Offset trim
 -----------
@@ -506,7 +527,7 @@ whenever the macro converts.
      - +12.4 mV
 
 TRIM5 carries the weight −32. The nominal step is 0.4 mV, and the extracted
-first integrator reads 0.431 mV to 0.443 mV a step at typical, so the real
+first integrator reads 0.432 mV to 0.442 mV a step at typical, so the real
 range is about 10 % wider than the nominal one. The offset before trim stays
 below 3 mV over 20 seeds (see Characteristics), well inside the range.
 
@@ -611,14 +632,32 @@ the reasons given there.
    * - Row
      - Best figure
      - Reason
-   * - Input offset after trim
-     - @OFFSET@
-     - @OFFSETREASON@
+   * - SNDR of the model, worst of 20 seeds
+     - 80.64 / 80.35 / 80.34 dB over the 55 samples that gave a value, met
+     - Five samples give no value: the block simulation that holds both
+       integrators in phase 2 finds no operating point at the positive end
+       of stage 1's swing, although a DC sweep reaches it (see the design
+       notes).
+   * - Start-up
+     - 6 / 7 cycles at typical / slow with the first integrator extracted;
+       4 cycles at fast with the schematic first integrator
+     - With the first integrator extracted the start-up deck stops at fast
+       with "timestep too small" at 2.83479 µs, 0.76 ns after the clock's
+       falling edge and before p1 falls, and runs through with a 2 ns
+       largest step in place of 4 ns, so the stop depends on the sequence of
+       steps. Both comparators have decided there; the node is not found yet.
    * - Stretch SNDR of the model
-     - @STRETCH@
+     - 80.34 dB to 83.05 dB over the same 55 samples
      - The in-band noise is led by ota1's flicker noise (see Noise), ten
        times its share of the architecture's budget. The stretch row gates
        nothing.
+   * - Tracking at nine DC levels with the first integrator extracted
+     - every level through on the schematic, 0 % FS to 0.0481 % FS
+     - ``make track-levels`` on the extraction has not run to its end.
+   * - Crossings on the present circuit
+     - every figure met on the circuit of 2026-12-23
+     - ``make crossings`` has not run since the reference gating, the hold of
+       the reference gates and the comparators' clock.
    * - Offset from the output against the offset bench's
      - no comparison yet
      - ``make tester-offset`` compares the two at two seeds at typical; its
@@ -626,8 +665,9 @@ the reasons given there.
        end in its only run, at 84d1d09.
    * - CPU time
      - tracking run at slow about twice 25.6 min, offset sample at slow about
-       150 s, model sample at slow 114 s to 126 s on the schematic
-     - The budgets are 10 min, 1 min and 1 min. The tracking run keeps
+       150 s, model sample at slow 114 s to 126 s on the schematic; the whole
+       clean-clone ``.ci/run`` of 29cfbe8 114.1 min on 8 cores
+     - The budgets are 10 min, 1 min, 1 min and 30 min. The tracking run keeps
        ngspice's own truncation tolerance for decks with XSPICE devices,
        without which it stopped at some DC levels.
 

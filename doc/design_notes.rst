@@ -976,5 +976,57 @@ step of 2 ns in place of 4 ns runs through and reads 9 cycles, with output
 common modes of 0.635 V. The stop therefore depends on the sequence of steps;
 the deck keeps its 4 ns until the stop is traced.
 
+The clean-clone ``.ci/run`` of 832d7a8 stopped at the same time. Run again by
+hand to 2.8347 µs with the latch, set-reset and output nodes of both
+comparators saved, the comparators had decided in every phase 1 (latch
+outputs at the rails, no state left between them), so the stop is not a
+metastable decision. The bench's CLK ends its fall at 2.8340 µs; the supply
+current then rises to 0.67 mA while the clock generator's first stages switch,
+and the stop falls 0.76 ns after the end of that edge, about 0.6 ns before p1
+begins to fall, in the quiet part of the cycle that the earlier cycles pass
+through. The node lies in the clock generator's path from CLK to p1 or in
+what p1 drives on the extracted integ1; it is not named yet.
+
 Fix so far: the deck checks that its run reached its end and otherwise prints
 no figure and exits with an error. The stop itself is on the pending list.
+
+Operating point of the held integrators at the swing (open)
+------------------------------------------------------------
+
+The clean-clone ``.ci/run`` of 832d7a8 failed the model row: 6 of its 60
+samples gave no value.
+
+- Fast seed 7: the block simulation that holds both integrators in phase 2
+  reached 0.2978 V for stage 1's swing of 0.30 V after its one correction of
+  the offset source, and the bench refuses a swing more than 2 mV off. The
+  output moves by about −20 times the offset source, and at that seed the
+  slope differs enough that one correction is not enough. Fix: the deck makes
+  up to three corrections while a stage misses its swing by more than 1 mV.
+- Typical seeds 7, 11, 16 and 20 and slow seed 19: at the positive end of
+  the swing the operating point fell back to a transient run with the
+  default gmin step factor and with 3, 5 and 2, and that run left stage 1 at
+  0.70 V (26 dB of gain) or at −0.20 V for 0.30 V. With ``itl1=500``, or with
+  50 gmin and source steps as well, typical seed 7 still fell back. A DC
+  sweep of stage 1's offset source from balance to −26 mV, run by hand on
+  typical seed 7, moves U1 from 0.042 V to 0.302 V along a smooth line in
+  9 s, and a plain ``op`` at the swing reaches 0.3007 V by source stepping;
+  it is the ac analysis that follows, which computes its own operating
+  point, that falls back. So the circuit has the operating point that the
+  bench asks for, and the solver does not find it from scratch.
+
+Cause, so far: each analysis of ngspice starts its operating point from the
+devices' initial junction voltages, and the held network (10 GΩ feedback,
+1 TΩ shunts) leaves Newton a poorly conditioned start from which gmin and
+source stepping reach another state or none.
+
+A trial by hand on typical seed 7 shows a way: the DC sweep's last point,
+written out and given back as a ``.nodeset`` for every node, lets both the
+``op`` at the swing and the ac analysis after it converge at once (0.3006 V,
+69.2 dB, no fallback, 2.9 s). The nodeset is only Newton's start, so the
+operating point it finds is the circuit's own.
+
+Not mended yet: the bench is to reach each swing by such a sweep and start its
+analyses there, which splits the held-phase deck into one deck for balance
+and one for each end of the swing. The model row is on the pending list until
+then.
+

@@ -196,8 +196,9 @@ integrator was drawn, and R17 to R22 from the review of the drawn core.
        levels ran through; with the co-simulated combiner two of five levels
        still stopped until the configuration stopped loosening ngspice's
        trtol for decks with XSPICE devices (see the design notes).
-     - ``track`` at every corner in CI; ``make track-levels`` at nine levels,
-       recorded in the README.
+     - ``track`` at every corner in CI, on the extraction; the nine levels
+       of ``make track-levels`` on the schematic, recorded in the README;
+       the nine on the extraction are on the pending list.
    * - R20
      - The tracking rows averaged 100 cycles, not the specification's 128.
      - Rows not the specification's figure

@@ -29,43 +29,46 @@ event nodes there, and the bench reads it with ngspice's `eprint`.
 
 A figure at three corners is given as typical / slow / fast. "Extracted" means
 that the first integrator is its extracted layout (capacitance only) and the
-other blocks are schematics. The figures come from the clean-clone `.ci/run` of
-commit b697f0e on 2026-12-23 (49.0 min wall on 8 cores, one ngspice thread a
-run). Each row was read against that run's report and bench logs: the figures
-that the table held from `signoff sim` of each bench and from an earlier
-clean-clone run of the same day read the same, and the model agreement at slow
-and fast is new in that run. The offset rows and the trim step come from the
-clean-clone `.ci/run` of 999928c on 2026-12-24, after the offset bench began
-to settle one cycle after reset instead of two and to load the comparator's
-outputs; that run read every other row as the one of b697f0e.
+other blocks are schematics; the sign-off table says "met on the schematic" for
+these rows, because the other blocks have no layout. The figures come from the
+clean-clone `.ci/run` of commit 29cfbe8 on 2026-12-25 (114.1 min wall on 8
+cores, one ngspice thread a run), read from its report and bench logs, except
+where a row names another run. That run ended with SIGNOFF OPEN for the macro,
+with the model row and the start-up row on the pending list, and SIGNOFF PASS
+for the first integrator alone.
 
 | Row | Limit | Typical / slow / fast | Source | Bench | Status |
 |---|---|---|---|---|---|
-| Tracking of −6 dBFS DC, sinc² mean of Y over 100 cycles | ≤ 1 % FS (typical) | 0.0011 % FS | extracted | `track` | met |
-| Tracking at every corner | ≤ 1.5 % FS | 0.0011 / 0.077 / 0.156 % FS | extracted | `track` | met |
-| Cancellation ratio, \|k − 1\| with k = c·a/d (own row) | ≤ 0.5 % | 0.113 / 0.115 / 0.203 % | extracted | `track` | met |
-| Stage coefficients a, c, ca, d at typical | 0.25, 0.8, 0.2, 0.2 | 0.2498, 0.7993, 0.1999, 0.1999 | extracted | `track` | printed |
-| Power, all four pins | ≤ 360 µW (typical) | 296.3 / 281.8 / 310.6 µW | extracted | `track` | met |
-| Tracking with the reference impedance doubled (20 Ω) | (R5) | 0.0011 % FS, 0.7988 V at the pins | extracted | `make track-doubled` | printed |
-| Offset after trim, 20 seeds, worst | ≤ 0.5 mV | 0.235 / 0.322 / 0.297 mV over the 59 samples that sign-off counts | extracted | `offset` | open: 1 of 60 samples stops once |
-| Offset before trim, 20 seeds, worst | reported | 2.669 / 2.752 / 2.436 mV over the same 59 samples | extracted | `offset` | stretch, printed |
-| Trim step over eight codes, measured mid-run at typical | 0.3 to 0.5 mV (bench check) | 0.431 to 0.443 mV | extracted | `offset` | met |
-| Settling of integ1, largest step | ≤ 150 ns | 101.8 / 136.6 / 94.9 ns | extracted | `settle` | met |
-| End of slewing on that step | (R1) | 47.6 / 52.6 / 45.2 ns | extracted | `settle` | printed |
-| Lowest summing node or top plate (own row) | ≥ 0 V | 0.138 / 0.111 / 0.159 V | extracted | `settle` | met |
-| Stage-1 coefficient error (own row) | ≤ 0.2 % | 0.020 / 0.217 / 0.012 % | extracted | `settle` | open: missed at slow |
-| Phase margin of integ1, worse phase | ≥ 60° | 88.3 / 87.1 / 84.4° | extracted | `stab1` | met |
-| CMFB phase margin of integ1 | ≥ 45° | 86.5 / 82.8 / 89.1° | extracted | `stab1` | met |
+| Tracking of −6 dBFS DC, sinc² mean of Y over 128 cycles after 16 | ≤ 1 % FS (typical) | 0.0255 % FS | extracted | `track` | met |
+| Tracking at every corner | ≤ 1.5 % FS | 0.0255 / 0.0226 / 0.0255 % FS | extracted | `track` | met |
+| Cancellation ratio, \|k − 1\| with k = c·a/d (own row) | ≤ 0.5 % | 0.092 / 0.109 / 0.093 % | extracted | `track` | met |
+| Stage coefficients a, c, ca, d at typical, fitted over the 128 cycles | 0.25, 0.8, 0.2, 0.2 | 0.24984, 0.79936, 0.19987, 0.19989 | extracted | `track` | printed |
+| Lowest top plate of either integrator while converting (own row) | ≥ −0.1 V | 0.169 / 0.152 / 0.172 V | extracted | `track` | met |
+| Power, all four pins | ≤ 360 µW (typical) | 296.7 / 281.8 / 311.0 µW | extracted | `track` | met |
+| Model against transistors, weighted DC tracking | ≤ 0.5 % FS | 0.0000 / 0.0481 / 0.0000 % FS | model and extracted | `track` | met |
+| Tracking with the reference impedance doubled (20 Ω) | (R5) | 0.0011 % FS, 0.7988 V at the pins (`make track-doubled`, 2026-12-23, over 100 cycles, before the reference gating of 2026-12-24) | extracted | `make track-doubled` | printed |
+| Offset after trim, 20 seeds, worst | ≤ 0.5 mV | 0.209 / 0.226 / 0.417 mV over all 60 samples | extracted | `offset` | met |
+| Offset before trim, 20 seeds, worst | reported | 2.851 / 2.951 / 2.668 mV | extracted | `offset` | stretch, printed |
+| Trim step over eight codes, measured mid-run at typical | 0.3 to 0.5 mV (bench check) | 0.432 to 0.442 mV | extracted | `offset` | met |
+| Settling of integ1, largest step | ≤ 150 ns | 95.8 / 134.2 / 88.5 ns | extracted | `settle` | met |
+| End of slewing on that step | (R1) | 41.0 / 44.4 / 37.2 ns | extracted | `settle` | printed |
+| Lowest summing node or top plate on that step (own row) | ≥ 0 V | 0.098 / 0.086 / 0.100 V | extracted | `settle` | met |
+| Stage-1 coefficient error (own row) | ≤ 0.2 % | 0.060 / 0.185 / 0.054 % | extracted | `settle` | met |
+| Reference switch off before p1e rises, least gap (own row) | ≥ 1 ns | 3.00 / 3.89 / 2.67 ns | extracted | `phases` | met |
+| Reference switch on after p1 falls, least gap (own row) | ≥ 1 ns | 3.49 / 4.60 / 3.01 ns | extracted | `phases` | met |
+| Decision change to a reference switch on, least margin (own row) | ≥ 1 ns | 3.74 / 5.00 / 3.19 ns | extracted | `phases` | met |
+| Reference gates beyond the rails, most | (R18) | 15.8 / 18.5 / 17.0 mV | extracted | `phases` | printed |
+| Phase margin of integ1, worse phase | ≥ 60° | 88.3 / 87.9 / 84.7° | extracted | `stab1` | met |
+| CMFB phase margin of integ1 | ≥ 45° | 86.4 / 82.6 / 89.0° | extracted | `stab1` | met |
 | ota1 gain at balance / at ±0.30 V | (R12) | 72.4 / 69.3 / 73.2 dB at balance, 68.9 / 60.2 / 70.8 dB at the swing | extracted | `stab1` | printed |
 | Phase margin of integ2, worse phase | ≥ 60° | 81.8 / 81.9 / 79.4° | schematic | `stab2` | met |
-| CMFB phase margin of integ2 | ≥ 45° | 80.0 / 84.0 / 77.4° | schematic | `stab2` | met |
+| CMFB phase margin of integ2 | ≥ 45° | 79.9 / 84.0 / 77.4° | schematic | `stab2` | met |
 | ota2 gain at balance / at ±0.32 V | ≥ 60 dB (R4, R12) | 71.5 / 69.2 / 71.9 dB at balance, 67.3 / 62.0 / 69.0 dB at the swing | schematic | `stab2` | printed |
-| Start-up, cycles after the supply is up | ≤ 16 | 6 / 9 / 9 | extracted | `startup` | met |
-| Charge-transfer deviation from a line | reported, for the model | 1031 / 925 / 1197 ppm of FS, gain error −0.036 / −0.048 / −0.035 % | extracted | `linearity` | printed |
-| Extracted integ1 alone: settling (integ1 configuration) | ≤ 150 ns | 101.8 / 136.6 / 94.9 ns | extracted | `settle` | met, DRC and LVS clean |
-| Model SNDR at −6 dBFS over 10 kHz, 20 seeds, worst | ≥ 78 dB | 80.34 / 80.74 / 80.16 dB, with the comparators' offsets (`signoff sim` of `model` at 84d1d09, 2026-12-24) | model | `model` | met |
-| The same, stretch goal | ≥ 84 dB | 80.34 / 80.74 / 80.16 dB, the same run | model | `model` | stretch, missed |
-| Model against transistors, weighted DC tracking | ≤ 0.5 % FS | 0.0000 / 0.0784 / 0.1569 % FS | model and extracted | `track` | met |
+| Start-up, cycles after the supply is up | ≤ 16 | 6 / 7 / no figure | extracted | `startup` | open: the deck stops at fast |
+| Stage-1 charge transfer at typical, from the tracking bench's model block (no mismatch) | reported, for the model | input gain −0.0336 % from a·FS, jumps into phase 1 fitted within 31.8 ppm of a·FS | extracted | `track` | printed |
+| Extracted integ1 alone: settling (integ1 configuration) | ≤ 150 ns | 95.8 / 134.2 / 88.5 ns | extracted | `settle` | met, DRC and LVS clean |
+| Model SNDR at −6 dBFS over 10 kHz, 20 seeds, worst | ≥ 78 dB | 80.64 / 80.35 / 80.34 dB over the 55 samples that gave a value | model | `model` | open: 5 of 60 samples give no value |
+| The same, stretch goal | ≥ 84 dB | 80.34 to 83.05 dB over the same 55 samples | model | `model` | stretch, missed |
 | Combiner against the model, mismatched outputs | 0 | 0 of 35898 | RTL and model | `logic` | met |
 | Unknown output bits after reset | 0 | 0 | RTL | `logic` | met |
 | Combiner through the stock flow: violations, slack at slow / fast | 0, ≥ 0 ns | 0, 0.323 / 0.106 ns | routed netlist | `flow` | met |
@@ -74,13 +77,16 @@ The offset rows come from 20 mismatch samples at each corner, with the trim
 code found at typical for each sample and held. Between typical and fast the
 offset of a sample moves by up to about 0.3 mV, mostly through the mismatch of
 ota1's boost amplifiers while the sinks sit near the edge of saturation at fast
-(see the design notes), and a code leaves up to half a step of 0.44 mV.
+(see the design notes), and a code leaves up to half a step of 0.44 mV. The
+worst sample after trim is seed 2 at fast, 0.417 mV, the sample whose code,
+−7, is the largest in magnitude.
 
-The model SNDR and its stretch row come from `signoff sim` of the model bench
-at 84d1d09 on 2026-12-24, the first run with the comparators' offsets in the
-model, 20 samples a corner with integ1 extracted; the curves come from
-`make model-sweep` on the worst sample of the run of 2026-12-23 (fast, seed 10),
-which is the worst sample of this run too. CI runs every sample at every corner.
+The model rows come from the 20 samples a corner of the same run, with integ1
+extracted. Five of the 60 samples (typical seeds 7, 11, 16 and 20, slow seed
+19) gave no value, because the block simulation that holds both integrators in
+phase 2 finds no operating point at the positive end of stage 1's swing (see
+the design notes); the pending list holds the row. The curves come from `make
+model-sweep` on the worst sample of the run of 2026-12-23 (fast, seed 10).
 
 ### Model
 
@@ -143,7 +149,7 @@ extracted (`signoff sim signoff/elvos.toml model --corner tt --samples 2`,
 
 The terms add up to 75 % of the whole run here. ota1's flicker noise takes more
 than half of the sum, ten times the 2.5e-11 V² that the architecture's noise
-budget allows it, which is why the model stays near 81 to 83 dB where that
+budget allows it, which is why the model stays near 80 to 83 dB where that
 budget gives 84.1 dB. The same run before 1af2b00 counted ota1's
 white noise as the switches' (kT/C of stage 1 at 1.30e-10 V², ota1 white below
 zero), because the devices of the extracted integ1 carry only numbers; the split
@@ -162,9 +168,26 @@ the textbook in-band noise of second-order shaping of a single-bit quantizer at
 OSR 128, and a first-stage coefficient off by 5 % adds the noise that
 (1 − k)²·σe²·π²/(3·OSR³) predicts within 1 dB. Both are cases of `make test`.
 `make model-sweep` sweeps the input level at the worst sample of a sign-off run.
-Its last run took the worst of the 60 samples above (fast, seed 10) and gave
-the curve in `doc/model_sndr_level.png`: 80.15 dB at −6 dBFS, 85.00 dB at
+Its last run, on 2026-12-23, took the worst of that day's 60 samples (fast,
+seed 10) and gave the curve in `doc/model_sndr_level.png`: 80.15 dB at −6 dBFS, 85.00 dB at
 −1 dBFS and 85.99 dB at 0 dBFS, with no failure.
+
+### Tracking at other DC levels
+
+`make track-levels` runs the tracking bench at typical at nine DC levels from
+−0.8 to 0.8 FS, −6 dBFS (0.501187 FS) among them, and prints for each the
+tracking error, the model's gap from the same start, the fitted coefficients
+and the lowest top plate. With the schematic integ1 (`signoff sim` of `track`
+with `--schematic` at the nine levels, 2026-12-24, with the configuration's
+present truncation tolerance) every level ran through, with tracking errors of
+0 to 0.0481 % FS, lowest top plates of 0.086 to 0.152 V and |k − 1| of 0.061
+to 0.074 %; that run's table of each level was not kept. Before the
+configuration kept ngspice's own truncation tolerance for decks with XSPICE
+devices, two of five levels stopped (see the design notes). With integ1
+extracted the nine levels have not run to their end: the first run reached the
+tracking bench's former 60 min time-out with twenty ngspice runs on 8 cores,
+and the second was stopped to free the cores for CI. The pending list holds
+this run.
 
 ### Crossings
 
@@ -331,7 +354,7 @@ samples ran 8 at a time on the 8 cores.
 | One tracking run at slow, 126 cycles of the whole modulator | 25.6 min (1534 s), `signoff sim` of `track` at slow on 2026-12-23 | 10 min |
 | One offset sample at slow, a typical search and two windows at the corner, in two transients | about 150 s: two samples one at a time took 333 s, one of them restarted once, `signoff sim` of `offset` at slow on 2026-12-23 | 1 min |
 | One model sample at slow, block simulations and the model | 114 s and 126 s for seeds 1 and 2 on the schematic, two at a time beside other runs, `signoff sim` of `model --schematic` at slow on 2026-12-24 (held-phase network 42 s and 36 s, clock generator with integ1 15 s and 16 s, transfer deck 14 s and 20 s, comparators 3 s and 5 s, ten model runs for the noise split 40 s and 50 s), where the same samples took 58 s and 57 s before the transfer deck, the clock deck's integ1 and the noise split; 83 s and 92 s with integ1 extracted before those changes (held-phase network 70 s and 80 s) | 1 min |
-| The whole `.ci/run` on a clean clone | 59.0 min wall on 8 cores (367 min of user CPU), commit eea986e on 2026-12-24, with two other ngspice runs on the machine for its first 20 minutes; 49.0 min (320 min of user CPU) for b697f0e on 2026-12-23 | 30 min |
+| The whole `.ci/run` on a clean clone | 114.1 min wall on 8 cores (823 min of user CPU), commit 29cfbe8 on 2026-12-25, with under 1 min of CPU run by hand beside it; 108.6 min (777 min of user CPU) for 832d7a8 the same day, with one 4 min run beside it; 49.0 min (320 min) for b697f0e on 2026-12-23, before the tracking run kept ngspice's own trtol and averaged 128 cycles | 30 min |
 
 The offset search runs as one transient for each header, changing the code
 between windows of two cycles after four cycles of settling from reset, and starts from the code that the nominal step
@@ -341,7 +364,8 @@ specification's 128 cycles after 16, and since the configuration keeps
 ngspice's own trtol for decks with XSPICE devices (see the design notes) it
 takes about twice the CPU of the run timed above. The tracking, offset and
 whole-run budgets are still missed, a model sample has not been timed alone,
-and the pending list says so.
+and the pending list says so. At 114 min on 8 cores the whole run is close to
+the 120 min at which CI is cut.
 
 ## Documents
 
