@@ -29,11 +29,12 @@ event nodes there, and the bench reads it with ngspice's `eprint`.
 
 A figure at three corners is given as typical / slow / fast. "Extracted" means
 that the first integrator is its extracted layout (capacitance only) and the
-other blocks are schematics; the sign-off table says "met on the schematic" for
-these rows, because the other blocks have no layout. The figures come from the
-clean-clone `.ci/run` of commit 29cfbe8 on 2026-12-25 (114.1 min wall on 8
-cores, one ngspice thread a run), read from its report and bench logs, except
-where a row names another run. That run ended with SIGNOFF OPEN for the macro,
+other blocks are schematics; the sign-off table labels these rows "met on the
+schematic", and its notes say that ota2, the comparator, clkgen and bias are
+simulated from their SPICE netlists. The figures come from the clean-clone
+`.ci/run` of commit 29cfbe8 on 2026-12-25 (114.1 min wall on 8 cores, one
+ngspice thread a run), read from its sign-off output, its table and its bench
+logs, except where a row names another run. That run ended with SIGNOFF OPEN for the macro,
 with the model row and the start-up row on the pending list, and SIGNOFF PASS
 for the first integrator alone.
 
